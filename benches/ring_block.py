@@ -1,0 +1,72 @@
+"""Free-running ring block with a fixed feedback code: bias, divider, ring, feedback bank and mux on transistors."""
+
+import numpy as np
+
+from measure.waves import read_wrdata
+import simlib
+
+RING_LEAVES = ["sigvtm_stage", "sigvtm_pi", "sigvtm_ring", "sigvtm_mux", "sigvtm_div", "sigvtm_bias"]
+
+# the comparators' 24 clock inputs and the wire on RCK, and the wire on RING
+LOADS = """
+crck rck 0 150f
+cring ring 0 10f
+"""
+
+
+def deck(corner, vrail, code, stop_ns=80, tmax_ps=20, seed=None):
+    """Deck of the ring running with path `code` selected; writes RING's waveform to ring.txt."""
+    select = []
+    for path in range(25):
+        on = "vdd" if path == code else "0"
+        off = "0" if path == code else "vdd"
+        select.append(f"vs{path} s{path} 0 {{{on}}}")
+        select.append(f"vsb{path} sb{path} 0 {{{off}}}")
+    phases = " ".join(f"a{path}" for path in range(25))
+    sels = " ".join(f"s{path}" for path in range(25))
+    selbs = " ".join(f"sb{path}" for path in range(25))
+    return f"""ring block, path {code}, VRAIL {vrail} V
+{simlib.header(corner, seed, vrail)}
+{simlib.netlist_text(RING_LEAVES, ["sigvtm_fbank"])}
+vdd vdd 0 {{vdd}}
+* rail through 10 ohm of package and board
+vrail rsrc 0 {{vrail}}
+rrail rsrc vrail 10
+vpd pd 0 0
+vrun run 0 pwl(0 0 1n 0 1.05n {{vdd}})
+xbias vdd 0 pd nb pb sigvtm_bias
+xdiv vrail vdiv pd vdd 0 sigvtm_div
+xring ring run vdiv nb pb b0 b2 b4 b6 b8 b10 rck vdd 0 sigvtm_ring
+xbank b0 b2 b4 b6 b8 b10 {phases} nb pb vdd 0 sigvtm_fbank
+xmux {phases} {sels} {selbs} ring vdd 0 sigvtm_mux
+{chr(10).join(select)}
+{LOADS}
+.option method=gear reltol=1e-3
+.tran 20p {stop_ns}n 0 {tmax_ps}p
+.control
+run
+wrdata ring.txt v(ring)
+.endc
+.end
+"""
+
+
+def edges(time, wave, level, rising=True):
+    """Interpolated crossing times of a level."""
+    above = wave >= level
+    index = np.where((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    return time[index] + (level - wave[index]) / (wave[index + 1] - wave[index]) * (time[index + 1] - time[index])
+
+
+def period(folder, vdd, settle_ns=40):
+    """Mean RING period after settle_ns, and the mean high time, in seconds."""
+    time, values = read_wrdata(folder / "ring.txt", 1, min_rows=100)
+    wave = values[:, 0]
+    rises = edges(time, wave, vdd / 2, True)
+    falls = edges(time, wave, vdd / 2, False)
+    rises = rises[rises > settle_ns * 1e-9]
+    if len(rises) < 4:
+        raise simlib.SimError(f"{folder}: the ring ran only {len(rises)} periods after {settle_ns} ns")
+    mean = (rises[-1] - rises[0]) / (len(rises) - 1)
+    high = [falls[falls > rise][0] - rise for rise in rises[:-1] if (falls > rise).any()]
+    return mean, float(np.mean(high))

@@ -1,0 +1,25 @@
+* sigvtm_div: rail switch and rppd string that feed the sampler with a current set by VRAIL
+
+* The string ends in the sampler diode of the ring, so VDIV sits at one Vgs and the string current is
+* (VRAIL - Vgs)/R. In power-down the rail switch gate and n-well go to VRAIL, and the cascode keeps the
+* lv pull-down under 0.8 V.
+.subckt sigvtm_div VRAIL VDIV PD VDD VSS
+
+* rail switch, under 0.5% of the string at VRAIL 0.96 V, slow corner
+xsw vsw gate VRAIL VRAIL sg13_hv_pmos w=20u l=0.45u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+
+* string, 170 kOhm in five equal segments
+xr1 vsw s1 VSS rppd w=0.5u l=65.4u b=0
+xr2 s1 s2 VSS rppd w=0.5u l=65.4u b=0
+xr3 s2 s3 VSS rppd w=0.5u l=65.4u b=0
+xr4 s3 s4 VSS rppd w=0.5u l=65.4u b=0
+xr5 s4 VDIV VSS rppd w=0.5u l=65.4u b=0
+
+* gate control: 0.5 MOhm up to VRAIL, released by a cascoded pair while running
+xrpu1 VRAIL pu VSS rppd w=0.5u l=500u b=0
+xrpu2 pu gate VSS rppd w=0.5u l=500u b=0
+xnc gate VDD cas VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xne cas pdb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xip pdb PD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xin pdb PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
+.ends sigvtm_div

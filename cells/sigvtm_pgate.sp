@@ -1,0 +1,11 @@
+* sigvtm_pgate: stacked header that makes the gated core supply VDDC, with its decoupling
+
+* Two minimum-length headers in series: the stack's middle node rises in power-down and cuts the
+* leakage of the lower one by about an order of magnitude at 105 C.
+.subckt sigvtm_pgate VDD VDDC PD VSS
+xh1 mid PD VDD VDD sg13_lv_pmos w=8u l=0.13u m=12 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xh2 VDDC PD mid VDD sg13_lv_pmos w=8u l=0.13u m=12 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+
+* core decoupling, about 20 pF of gate
+xdec VDDC VDDC VSS VSS sg13_lv_nmos w=10u l=10u m=22 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+.ends sigvtm_pgate
