@@ -83,6 +83,6 @@ def read_codes(folder, vdd, start_ns, cycles):
 def supply_power(time, values, vdd, vrail, start_s, stop_s):
     """Mean power from the macro supply and the rail over a window, in watts."""
     window = (time >= start_s) & (time <= stop_s)
-    supply = -np.trapz(values[window, -2], time[window]) / (time[window][-1] - time[window][0])
-    rail = -np.trapz(values[window, -1], time[window]) / (time[window][-1] - time[window][0])
+    supply = -np.trapezoid(values[window, -2], time[window]) / (time[window][-1] - time[window][0])
+    rail = -np.trapezoid(values[window, -1], time[window]) / (time[window][-1] - time[window][0])
     return supply * vdd + rail * vrail, supply, rail

@@ -14,7 +14,7 @@ cring ring 0 10f
 """
 
 
-def deck(corner, vrail, code, stop_ns=80, tmax_ps=20, seed=None):
+def deck(corner, vrail, code, stop_ns=160, tmax_ps=50, seed=None):
     """Deck of the ring running with path `code` selected; writes RING's waveform to ring.txt."""
     select = []
     for path in range(25):
@@ -58,7 +58,7 @@ def edges(time, wave, level, rising=True):
     return time[index] + (level - wave[index]) / (wave[index + 1] - wave[index]) * (time[index + 1] - time[index])
 
 
-def period(folder, vdd, settle_ns=40):
+def period(folder, vdd, settle_ns=80):
     """Mean RING period after settle_ns, and the mean high time, in seconds."""
     time, values = read_wrdata(folder / "ring.txt", 1, min_rows=100)
     wave = values[:, 0]

@@ -32,15 +32,16 @@ V_REF = 1.2
 # codes 4 to 20 span full scale, 30 mV a code; four margin codes at each end on stepped-up spacing
 FULL_SCALE = (0.96, 1.44)
 FIRST_FS_CODE, LAST_FS_CODE = 4, 20
-BOTTOM_STEPS_PS = [130, 110, 90, 70]   # period steps from code 0 up to code 4
+BOTTOM_STEPS_PS = [100, 90, 80, 70]   # period steps from code 0 up to code 4
 TOP_STEPS_PS = [40, 70, 100, 130]      # period steps from code 20 up to code 24
 G_FULL_SCALE, G_MARGIN = 1.25, 1.5
 
 FEEDBACK_TAPS = ["B0", "B2", "B4", "B6", "B8", "B10"]
 THRESHOLD_TAPS = ["C0", "C2", "C4", "C6", "C8", "C10", "C12"]
 
-# interpolator device totals: switches, then starvers (40 uA at the NB/PB density)
-TOTALS = {"n": 0.5e-6, "p": 1e-6, "sn": 4e-6, "sp": 8e-6}
+# interpolator device totals: switches, then starvers. 20 uA at the NB/PB density keeps the interpolating
+# node slow against the 170 ps tap spacing, which keeps the delay close to linear in the weight.
+TOTALS = {"n": 0.5e-6, "p": 1e-6, "sn": 2e-6, "sp": 4e-6}
 GRID = 5e-9
 MIN_WIDTH = 0.15e-6
 
@@ -52,45 +53,60 @@ def snap(width):
 
 
 def widths(weight):
-    """Device widths of one interpolator for a weight on its late input, every one on the grid.
+    """Device sizes of one interpolator for a weight on its late input, every one on the grid.
 
-    The switches only need to pass the starved current, so they stop at the minimum width and the
-    starvers carry the weight down to 2.5% of the cell.
+    The switches only need to pass the starved current, so they stop at the minimum width. Widths come in
+    0.25% steps of a starver, which is coarse on the steep part of the delay curve, so each starver's
+    length is also stretched by up to 20% and the width and length whose ratio comes closest are taken.
+    Longer stretches would move the threshold voltage, which falls with length in this kit.
     """
     result = {}
     for kind, total in TOTALS.items():
-        result[kind + "a"] = snap((1 - weight) * total)
-        result[kind + "b"] = snap(weight * total)
+        for branch, share in (("a", 1 - weight), ("b", weight)):
+            wanted = share * total
+            if not kind.startswith("s"):
+                result[f"w{kind}{branch}"] = snap(wanted)
+                continue
+            best = None
+            for step in range(41):
+                length = round((1e-6 * (1 + 0.005 * step)) / GRID) * GRID
+                width = snap(wanted * length / 1e-6)
+                miss = abs(width / length - wanted / 1e-6)
+                if best is None or miss < best[0]:
+                    best = (miss, width, length)
+            result[f"w{kind}{branch}"], result[f"l{kind}{branch}"] = best[1], best[2]
     return result
 
 
 def instance(name, early, late, out, outb, weight):
     w = widths(weight)
-    sizes = " ".join(f"w{kind}={w[kind] * 1e6:.3f}u" for kind in
-                     ["na", "nb", "pa", "pb", "sna", "snb", "spa", "spb"])
+    sizes = " ".join(f"{name}={value * 1e6:.3f}u" for name, value in w.items())
     return f"x{name} {early} {late} {out} {outb} NB PB VDD VSS sigvtm_pi {sizes}"
 
 
-def position_to_cell(taps, position):
-    """Tap pair and weight of a position counted in tap intervals from the first tap."""
-    position = min(max(position, 0.025), len(taps) - 1.025)
-    index = min(int(position), len(taps) - 2)
-    weight = position - index
-    return taps[index], taps[index + 1], min(max(weight, 0.025), 0.975)
+# A cell interpolates between an early tap and one or two taps later. Its weight stays inside these bounds,
+# because the starvers stop at the minimum width, so a level next to a tap takes a cell that spans two
+# intervals around it.
+WEIGHT_BOUNDS = {1: (0.08, 0.92), 2: (0.2, 0.8)}
 
 
-def write_fbank(positions):
+def cell_of(position):
+    """A sweep position counted in tap intervals as a (first tap, span, weight) cell."""
+    index = int(position)
+    return index, 1, float(np.clip(position - index, *WEIGHT_BOUNDS[1]))
+
+
+def write_fbank(cells):
     lines = [GENERATED, "* sigvtm_fbank: the 25 feedback interpolators, one a code\n",
              ".subckt sigvtm_fbank " + " ".join(FEEDBACK_TAPS) + " "
              + " ".join(f"A{code}" for code in range(25)) + " NB PB VDD VSS"]
-    for code, position in enumerate(positions):
-        early, late, weight = position_to_cell(FEEDBACK_TAPS, position)
-        lines.append(instance(f"f{code}", early, late, f"y{code}", f"A{code}", weight))
+    for code, (first, span, weight) in enumerate(cells):
+        lines.append(instance(f"f{code}", FEEDBACK_TAPS[first], FEEDBACK_TAPS[first + span], f"y{code}", f"A{code}", weight))
     lines.append(".ends sigvtm_fbank")
     (HERE / "sigvtm_fbank.sp").write_text("\n".join(lines) + "\n")
 
 
-def write_tbank(positions):
+def write_tbank(cells):
     """Threshold chain from CLKG and 24 interpolators; D rises when CLK's edge reaches the threshold."""
     lines = [GENERATED, "* sigvtm_tbank: threshold chain from the gated clock and its 24 interpolators\n",
              ".subckt sigvtm_tbank CLKG " + " ".join(f"D{n}" for n in range(1, 25)) + " "
@@ -99,13 +115,17 @@ def write_tbank(positions):
     for stage in range(1, 13):
         lines.append(f"xu{stage} {previous} U{stage} NB PB VDD VSS sigvtm_stage")
         previous = f"U{stage}"
-    lines += ["", "* tap buffers, so the interpolators do not load the chain",
-              "xc0 CLKG C0 NB PB VDD VSS sigvtm_stage2"]
-    lines += [f"xc{tap} U{tap} C{tap} NB PB VDD VSS sigvtm_stage2" for tap in range(2, 13, 2)]
-    lines += ["", "* interpolators"]
-    for number, position in enumerate(positions, 1):
-        early, late, weight = position_to_cell(THRESHOLD_TAPS, position)
-        lines.append(instance(f"t{number}", early, late, f"D{number}", f"DB{number}", weight))
+    lines += ["", "* tap buffers, plain inverters so the interpolators' inputs barely move the taps"]
+    for tap in range(0, 13, 2):
+        source = "CLKG" if tap == 0 else f"U{tap}"
+        lines.append(f"xc{tap}p C{tap} {source} VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u")
+        lines.append(f"xc{tap}n C{tap} {source} VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u")
+    lines += ["", "* interpolators; 10 fF on each output slows its ramp past the 190 ps tap spacing, which keeps the",
+              "* threshold close to linear in the weight"]
+    for number, (first, span, weight) in enumerate(cells, 1):
+        lines.append(instance(f"t{number}", THRESHOLD_TAPS[first], THRESHOLD_TAPS[first + span], f"D{number}", f"DB{number}",
+                              weight))
+        lines.append(f"xl{number} D{number} VSS cap_cmim w=2.6u l=2.6u")
     lines.append(".ends sigvtm_tbank")
     (HERE / "sigvtm_tbank.sp").write_text("\n".join(lines) + "\n")
 
@@ -114,8 +134,11 @@ def load():
     return json.loads(LEVELS.read_text()) if LEVELS.exists() else {}
 
 
-def save(data):
-    LEVELS.write_text(json.dumps(data, indent=1) + "\n")
+def save(**fields):
+    """Merge these fields into the file, so the feedback and threshold steps can run side by side."""
+    merged = load()
+    merged.update({key: np.asarray(value).tolist() for key, value in fields.items()})
+    LEVELS.write_text(json.dumps(merged, indent=1) + "\n")
 
 
 def run_ring(job):
@@ -128,9 +151,7 @@ def run_ring(job):
 def curve(work):
     volts = np.round(np.linspace(0.9, 1.5, 25), 4)
     periods = simlib.parallel(run_ring, [(v, 0, f"{work}/curve_{v}") for v in volts])
-    data = load()
-    data["curve"] = {"vrail": volts.tolist(), "period_ps": periods}
-    save(data)
+    save(curve={"vrail": volts.tolist(), "period_ps": periods})
     for v, p in zip(volts, periods):
         print(f"vrail {v:.3f} V  period {p:8.2f} ps")
 
@@ -151,32 +172,94 @@ def targets(data):
     return [wanted[code] for code in range(25)]
 
 
+def solve(measure, goal, taps, table_x, table_y, rounds, tolerance, label, start=None):
+    """Cells that make measure(cells) meet goal, each code keeping its cell and moving only its weight.
+
+    The delay is S-shaped inside an interval, flat near its end and a little higher at the start of the
+    next one, so a goal that the table puts in a flat tail or such a gap takes a cell spanning the two
+    intervals around the nearest tap. Newton steps use the table's slope until a code has a secant of
+    its own.
+    """
+    intervals = taps - 1
+    curves = []
+    for k in range(intervals):
+        inside = (table_x > k) & (table_x < k + 1)
+        curves.append((table_x[inside] - k, np.maximum.accumulate(table_y[inside])))
+    cells = []
+    slope = []
+    for code, wanted in enumerate(goal):
+        if start is not None:
+            cells.append(tuple(start[code]))
+            first, span, weight = cells[-1]
+            weights, values = curves[min(first, intervals - 1)]
+            slope.append(span * max(float(np.interp(weight, weights, np.gradient(values, weights))), 30.0))
+            continue
+        best = None
+        for k, (weights, values) in enumerate(curves):
+            w = float(np.interp(wanted, values, weights))
+            inside = values[0] <= wanted <= values[-1]
+            score = abs(w - 0.45) if inside else 10 + min(abs(wanted - values[0]), abs(wanted - values[-1]))
+            if best is None or score < best[0]:
+                best = (score, k, w)
+        _, k, w = best
+        tap = k + round(w)
+        if not 0.1 <= w <= 0.8 and 1 <= tap <= intervals - 1:
+            cells.append((tap - 1, 2, 0.5))
+            weights, values = curves[tap - 1]
+            slope.append(2 * max(float(np.mean(np.gradient(values, weights))), 30.0))
+        else:
+            weights, values = curves[k]
+            cells.append((k, 1, float(np.clip(w, *WEIGHT_BOUNDS[1]))))
+            slope.append(max(float(np.interp(w, weights, np.gradient(values, weights))), 30.0))
+    slope = np.array(slope)
+    previous = None
+    for round_number in range(rounds):
+        got = measure(round_number, cells)
+        error = got - goal
+        print(f"{label} round {round_number}: worst {np.abs(error).max():.2f} ps, rms {np.sqrt((error ** 2).mean()):.2f} ps",
+              flush=True)
+        yield cells, got, error
+        if np.abs(error).max() < tolerance:
+            return
+        weight = np.array([cell[2] for cell in cells])
+        if previous is not None:
+            moved = np.abs(weight - previous[0]) > 0.002
+            secant = (got - previous[1]) / np.where(moved, weight - previous[0], 1.0)
+            slope = np.where(moved & (secant > 20.0), secant, slope)
+        previous = (weight.copy(), got.copy())
+        step = np.clip(error / slope, -0.1, 0.1)
+        cells = [(first, span, float(np.clip(w - d, *WEIGHT_BOUNDS[span])))
+                 for (first, span, w), d in zip(cells, step)]
+
+
+def sweep(work, name, cells):
+    """Ring period at V_REF for a bank with these 25 cells."""
+    write_fbank(cells)
+    return np.array(simlib.parallel(run_ring, [(V_REF, code, f"{work}/{name}_{code}") for code in range(25)]))
+
+
 def feedback(work, rounds):
-    """Newton steps on each code's position along the tap chain until its ring period meets the target."""
+    """Each code's interpolator, placed against its own typical ring run at V_REF."""
     data = load()
     goal = np.array(targets(data))
-    positions = np.array(data.get("feedback_positions", (goal - 2960.0) / 340.0))
-    for round_number in range(rounds):
-        write_fbank(positions)
-        got = np.array(simlib.parallel(run_ring, [(V_REF, code, f"{work}/fb{round_number}_{code}")
-                                                  for code in range(25)]))
-        error = got - goal
-        print(f"round {round_number}: worst {np.abs(error).max():.2f} ps, rms {np.sqrt((error ** 2).mean()):.2f} ps")
-        data.update(feedback_positions=positions.tolist(), feedback_period_ps=got.tolist(),
-                    feedback_target_ps=goal.tolist(), feedback_error_ps=error.tolist())
-        save(data)
-        if np.abs(error).max() < 0.15:
-            return
-        local = np.gradient(got, positions)
-        local = np.where(local > 100, local, 340.0)
-        positions = positions - error / local
-    write_fbank(positions)
-    print("the last positions were not simulated; run another round")
+    if "sweep_positions" not in data:
+        grid = np.linspace(0.05, len(FEEDBACK_TAPS) - 1.05, 50)
+        periods = np.concatenate([sweep(work, "sweep_a", [cell_of(x) for x in grid[0::2]]),
+                                  sweep(work, "sweep_b", [cell_of(x) for x in grid[1::2]])])
+        order = np.argsort(np.concatenate([grid[0::2], grid[1::2]]))
+        save(sweep_positions=np.concatenate([grid[0::2], grid[1::2]])[order], sweep_period_ps=periods[order])
+        data = load()
+    steps = solve(lambda number, cells: sweep(work, f"fb{number}", cells), goal, len(FEEDBACK_TAPS),
+                  np.array(data["sweep_positions"]), np.array(data["sweep_period_ps"]), rounds, 0.3, "feedback",
+                  data.get("feedback_cells"))
+    for cells, got, error in steps:
+        save(feedback_cells=cells, feedback_period_ps=got, feedback_target_ps=goal, feedback_error_ps=error)
+    write_fbank(load()["feedback_cells"])
 
 
-def threshold_times(work, positions):
+def threshold_times(work, cells):
     """D crossing of every threshold after CLKG's rising edge, in ps."""
-    write_tbank(positions)
+    write_tbank(cells)
     deck = f"""threshold chain, typical
 {simlib.header(CORNER)}
 {simlib.netlist_text(["sigvtm_stage", "sigvtm_pi", "sigvtm_bias"], ["sigvtm_tbank"])}
@@ -209,30 +292,36 @@ wrdata thresholds.txt v(clkg) {" ".join(f"v(d{n})" for n in range(1, 25))}
     return np.array(result)
 
 
-def thresholds(work, rounds):
-    data = load()
-    goal_periods = np.array(data["feedback_target_ps"])
-    steps = np.diff(goal_periods) / 2
-    # threshold n (1..24) separates code 25-n from code 24-n; the bin of code c lies between thresholds 24-c and 25-c
+def threshold_goal(data):
+    """Threshold times relative to the first: each code's bin is its period change over g."""
+    steps = np.diff(np.array(targets(data))) / 2
+    # threshold n (1..24) separates code 25-n from code 24-n, so code c's bin lies between thresholds 24-c and 25-c
     bins = {}
     for code in range(1, 24):
         g = G_FULL_SCALE if FIRST_FS_CODE <= code <= LAST_FS_CODE else G_MARGIN
         bins[code] = (steps[code - 1] + steps[code]) / g
-    spacing = np.array([bins[24 - n] for n in range(1, 24)])
-    goal = np.concatenate([[0.0], np.cumsum(spacing)])
-    positions = np.array(data.get("threshold_positions", 0.3 + goal / 180.0))
-    for round_number in range(rounds):
-        got = threshold_times(f"{work}/th{round_number}", positions)
-        relative = got - got[0] + goal[0]
-        error = (relative - goal)
-        error -= error.mean()
-        print(f"round {round_number}: worst {np.abs(error).max():.2f} ps, burst {got[-1] - got[0]:.1f} ps")
-        local = np.gradient(got, positions)
-        local = np.where(local > 50, local, 180.0)
-        positions = positions - error / local
-        data.update(threshold_positions=positions.tolist(), threshold_ps=got.tolist(), threshold_goal_ps=goal.tolist())
-        save(data)
-    write_tbank(positions)
+    return np.concatenate([[0.0], np.cumsum([bins[24 - n] for n in range(1, 24)])])
+
+
+def thresholds(work, rounds):
+    data = load()
+    relative = threshold_goal(data)
+    if "threshold_sweep_positions" not in data:
+        grid = np.linspace(0.05, len(THRESHOLD_TAPS) - 1.05, 48)
+        times = np.concatenate([threshold_times(f"{work}/sweep_a", [cell_of(x) for x in grid[0::2]]),
+                                threshold_times(f"{work}/sweep_b", [cell_of(x) for x in grid[1::2]])])
+        order = np.argsort(np.concatenate([grid[0::2], grid[1::2]]))
+        save(threshold_sweep_positions=np.concatenate([grid[0::2], grid[1::2]])[order],
+             threshold_sweep_ps=times[order])
+        data = load()
+    table_x, table_y = np.array(data["threshold_sweep_positions"]), np.array(data["threshold_sweep_ps"])
+    # the first threshold sits a quarter into the first interval, the rest follow it
+    goal = relative + float(np.interp(0.25, table_x, table_y))
+    steps = solve(lambda number, cells: threshold_times(f"{work}/th{number}", cells), goal,
+                  len(THRESHOLD_TAPS), table_x, table_y, rounds, 3.0, "thresholds", data.get("threshold_cells"))
+    for cells, got, error in steps:
+        save(threshold_cells=cells, threshold_ps=got, threshold_goal_ps=goal)
+    write_tbank(load()["threshold_cells"])
 
 
 def main():

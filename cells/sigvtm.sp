@@ -2,9 +2,9 @@
 
 .subckt sigvtm VDD VSS VRAIL CLK PD Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 OVR OVRHI
 
-* power, bias and rail
+* power, rail and bias; the bias sits on VDDC so that PB is referred to the pmos starvers' own supply
 xpg VDD VDDC PD VSS sigvtm_pgate
-xbias VDD VSS PD NB PB sigvtm_bias
+xbias VDDC VSS PD NB PB sigvtm_bias
 xdiv VRAIL VDIV PD VDD VSS sigvtm_div
 
 * ring, feedback interpolators and mux

@@ -73,34 +73,37 @@ Xn0 y sb d0 vss sg13_lv_nmos w={w} l=0.13u as={w*0.34u} ad={w*0.34u} ps={2*(w+0.
 Xp0 y s d0 vdd sg13_lv_pmos w={w} l=0.13u as={w*0.34u} ad={w*0.34u} ps={2*(w+0.34u)} pd={2*(w+0.34u)}
 .ends
 
-* Flip-flop on the rising edge of ck, q = d and qb its complement. The storage nodes are dynamic
-* (qb while ck is low, the master while ck is high) and hold well over 50 ns at ff, 105 C.
-.subckt loop_dff d q qb ck ckb vdd vss wn=0.3u wp=0.45u wt=0.3u wmn=0.3u wmp=0.45u
+* Flip-flop on the rising edge of RCK, q = d and qb its complement. The storage nodes are dynamic
+* (qb while RCK is low, the master while it is high) and hold well over 50 ns at ff, 105 C.
+* The slave nmos takes RCK itself, two gates ahead of the master closing, which saves that
+* time on the way to SEL. d must then hold for about 50 ps after the edge at ff, which the
+* hold logic behind it does.
+.subckt loop_dff d q qb ck ckb rck vdd vss wn=0.3u wp=0.45u wt=0.3u wmn=0.3u wmp=0.45u
 Xmn d ckb m vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xmp d ck m vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xmi m mb vdd vss loop_inv wn={wmn} wp={wmp}
-Xsn mb ck qb vss sg13_lv_nmos w={wt} l=0.13u as={wt*0.34u} ad={wt*0.34u} ps={2*(wt+0.34u)} pd={2*(wt+0.34u)}
+Xsn mb rck qb vss sg13_lv_nmos w={wt} l=0.13u as={wt*0.34u} ad={wt*0.34u} ps={2*(wt+0.34u)} pd={2*(wt+0.34u)}
 Xsp mb ckb qb vdd sg13_lv_pmos w={wt} l=0.13u as={wt*0.34u} ad={wt*0.34u} ps={2*(wt+0.34u)} pd={2*(wt+0.34u)}
 Xsi qb q vdd vss loop_inv wn={wn} wp={wp}
 .ends
 
 * same, master cleared to 0 while clr is high (ck is held high then)
-.subckt loop_dffr d q qb ck ckb clr vdd vss wn=0.3u wp=0.45u wt=0.3u wmn=0.3u wmp=0.45u
+.subckt loop_dffr d q qb ck ckb rck clr vdd vss wn=0.3u wp=0.45u wt=0.3u wmn=0.3u wmp=0.45u
 Xmn d ckb m vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xmp d ck m vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xmi m mb vdd vss loop_inv wn={wmn} wp={wmp}
-Xsn mb ck qb vss sg13_lv_nmos w={wt} l=0.13u as={wt*0.34u} ad={wt*0.34u} ps={2*(wt+0.34u)} pd={2*(wt+0.34u)}
+Xsn mb rck qb vss sg13_lv_nmos w={wt} l=0.13u as={wt*0.34u} ad={wt*0.34u} ps={2*(wt+0.34u)} pd={2*(wt+0.34u)}
 Xsp mb ckb qb vdd sg13_lv_pmos w={wt} l=0.13u as={wt*0.34u} ad={wt*0.34u} ps={2*(wt+0.34u)} pd={2*(wt+0.34u)}
 Xsi qb q vdd vss loop_inv wn={wn} wp={wp}
 Xc m clr vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends
 
 * same, master set to 1 while setb is low
-.subckt loop_dffs d q qb ck ckb setb vdd vss wn=0.3u wp=0.45u wt=0.3u wmn=0.3u wmp=0.45u
+.subckt loop_dffs d q qb ck ckb rck setb vdd vss wn=0.3u wp=0.45u wt=0.3u wmn=0.3u wmp=0.45u
 Xmn d ckb m vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xmp d ck m vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xmi m mb vdd vss loop_inv wn={wmn} wp={wmp}
-Xsn mb ck qb vss sg13_lv_nmos w={wt} l=0.13u as={wt*0.34u} ad={wt*0.34u} ps={2*(wt+0.34u)} pd={2*(wt+0.34u)}
+Xsn mb rck qb vss sg13_lv_nmos w={wt} l=0.13u as={wt*0.34u} ad={wt*0.34u} ps={2*(wt+0.34u)} pd={2*(wt+0.34u)}
 Xsp mb ckb qb vdd sg13_lv_pmos w={wt} l=0.13u as={wt*0.34u} ad={wt*0.34u} ps={2*(wt+0.34u)} pd={2*(wt+0.34u)}
 Xsi qb q vdd vss loop_inv wn={wn} wp={wp}
 Xc m setb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -108,7 +111,7 @@ Xc m setb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.
 
 * VDD side: clock gate, synchroniser, RUN and RUNB drivers
 .subckt loop_wake clk pd clkg run runb vdd vss
-Xpdb pd pdb vdd vss loop_inv wn=0.3u wp=0.15u
+Xpdb pd pdb vdd vss loop_inv wn=0.3u wp=0.15u ; pull-up off in PD, so minimum
 
 * clock gate
 * CLK drives the upper device of the stack. With CLK at the bottom the stack node is
@@ -120,11 +123,11 @@ Xgd clkb pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd
 Xgg clkb clkg vdd vss loop_invsp wn=0.8u wp=2u ; about 20 fF, stacked pull-up off in PD
 
 * synchroniser
-* Every node changes once after PD falls, so each pass device only has to carry that edge:
-* pmos masters that close on CLKG high, nmos slaves that open on it.
-* PD can only fall while CLKG is low, so the first stage needs only the slave half.
+* Every node changes only once after PD falls, so each pass device carries just that edge.
+* The masters are pmos and close on CLKG high, the slaves are nmos and open on it.
+* CLKG is high only while PD is low, so the first stage needs only the slave half.
 Xs1 s1 clkg pd vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xs1c s1 pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xs1c s1 pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; clears only hold nodes in PD
 Xq1 s1 q1 vdd vss loop_inv wn=0.15u wp=0.15u ; all synchroniser inverters minimum, one off device each in PD
 
 Xm2 m2 clkg q1 vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -141,47 +144,47 @@ Xs3 s3 clkg mb3 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=
 Xs3c s3 pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * run drivers, 150 fF each
-Xrun s3 run vdd vss loop_invsp wn=1.5u wp=4u
-Xrunb run runb vdd vss loop_invsn wn=3u wp=3u
+Xrun s3 run vdd vss loop_invsp wn=1.5u wp=4u ; stacked pull-up, off in PD, about 9 nA at ff
+Xrunb run runb vdd vss loop_invsn wn=3u wp=3u ; stacked pull-down, off in PD
 .ends
 
 * VDDC side: hold flags on the rising edge of RCK
 .subckt loop_hold rck run runb w1 wb1 w24 wb24 hh hhb hl hlb vdd vss
 
 * flop clock, forced high while RUNB so that the masters can be cleared without a fight
-Xckb rck runb ckb vdd vss loop_nor2 wn=0.6u wp=1.6u
-Xck ckb ck vdd vss loop_inv wn=0.6u wp=1.2u
+Xckb rck runb ckb vdd vss loop_nor2 wn=1.2u wp=2.4u ; eight TG gates and the ck inverter, about 10 fF
+Xck ckb ck vdd vss loop_inv wn=0.8u wp=1.6u
 
 * previous end bits
 * P24 needs no clear: with P1 = 1 and both flags clear the first edge does not depend on it.
-Xp1 w1 p1 p1b ck ckb run vdd vss loop_dffs
-Xp24 w24 p24 p24b ck ckb vdd vss loop_dff
+Xp1 w1 p1 p1b ck ckb rck run vdd vss loop_dffs
+Xp24 w24 p24 p24b ck ckb rck vdd vss loop_dff
 
 * next HH
-Xhh1 wb24 p1 p24 hhb hh1 vdd vss loop_aoi31
+Xhh1 wb24 p1 p24 hhb hh1 vdd vss loop_aoi31 wn=0.15u wp=0.2u ; next-state gates minimum, they have most of a cycle
 Xhha p24b hhb p1b hha vdd vss loop_oai21
-Xhh0 w24 wb24 hha hh hh0 vdd vss loop_mux
-Xhhn w1 wb1 hh1 hh0 hhn vdd vss loop_mux
+Xhh0 w24 wb24 hha hh hh0 vdd vss loop_mux w=0.15u
+Xhhn w1 wb1 hh1 hh0 hhn vdd vss loop_mux w=0.15u
 
 * next HL
-Xhl1 wb24 p1b p24b hlb hl1 vdd vss loop_aoi31
+Xhl1 wb24 p1b p24b hlb hl1 vdd vss loop_aoi31 wn=0.15u wp=0.2u
 Xhla p24 hlb p1 hla vdd vss loop_aoi21
-Xhl0 w24 wb24 hla hl hl0 vdd vss loop_mux
-Xhln w1 wb1 hl1 hl0 hln vdd vss loop_mux
+Xhl0 w24 wb24 hla hl hl0 vdd vss loop_mux w=0.15u
+Xhln w1 wb1 hl1 hl0 hln vdd vss loop_mux w=0.15u
 
 * flags
-Xhh hhn hh hhb ck ckb runb vdd vss loop_dffr wn=0.6u wp=1.2u wt=0.8u wmn=0.8u wmp=1.2u ; OVRHI, 20 fF, and the decode
-Xhl hln hl hlb ck ckb runb vdd vss loop_dffr wn=0.4u wp=0.8u wt=0.8u wmn=0.8u wmp=1.2u
+Xhh hhn hh hhb ck ckb rck runb vdd vss loop_dffr wn=1.2u wp=2.4u wt=2u wmn=2u wmp=3u ; OVRHI, 20 fF, and the decode
+Xhl hln hl hlb ck ckb rck runb vdd vss loop_dffr wn=1.2u wp=2.4u wt=2u wmn=2u wmp=3u ; slave drives the f gate, about 20 fF
 .ends
 
 * one middle path: sel = !f & w & !wnext
-.subckt loop_path w wbn fb f sel selb vdd vss
-Xa selb w x vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xb x wbn f vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xc selb w vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; W and WB pins about 3 fF
-Xd selb wbn vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-Xe selb fb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; finishes the deselect that f starts through the nmos
-Xs selb sel vdd vss loop_inv wn=0.5u wp=1.2u ; 0.5u TG gate and 10 fF
+.subckt loop_path w wbn fb f sel selb vdd vss wn=1.5u wp=2u
+Xa selb w x vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+Xb x wbn f vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+Xc selb w vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)} ; W and WB pins about 4.5 fF
+Xd selb wbn vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+Xe selb fb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; finishes the deselect that f starts through the nmos
+Xs selb sel vdd vss loop_inv wn=1u wp=2.4u ; sized for the SEL/SELB skew
 .ends
 
 * path decode, OVR and the shared enable
@@ -196,20 +199,25 @@ Xs selb sel vdd vss loop_inv wn=0.5u wp=1.2u ; 0.5u TG gate and 10 fF
 * The middle paths' pull-downs end on f instead of a footer, so the shared node is driven
 * high in a hold and a W edge there cannot pull a SELB down by charge sharing.
 Xovr hhb hlb ovr vdd vss loop_nand2 wn=0.8u wp=0.8u ; 20 fF
-Xfn1 f hhb fn1 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; f carries the falling path, 22 branches on it
-Xfn2 fn1 hlb fn2 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-Xfn3 fn2 run vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-Xfp1 f hhb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xfp2 f hlb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xfp3 f run vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xfb f fb vdd vss loop_inv wn=1u wp=2u ; 22 path pull-ups and three enables
+Xfn1 f hhb fn1 vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; f carries the path edges and the release, 22 branches on it
+Xfn2 fn1 hlb fn2 vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+Xfn3 fn2 run vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xfp1 f hhb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; f is about 70 fF
+Xfp2 f hlb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xfp3 f run vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; RUN edge is not timed, but f must be up within a few hundred ps
+Xfb f fb vdd vss loop_inv wn=2.5u wp=5u ; 22 path pull-ups and three enables
 
 * path 0: HL | fb & !W1
-Xs0 fb wb1 hl selb0 vdd vss loop_aoi21 wn=1u wp=1.6u
-Xi0 selb0 sel0 vdd vss loop_inv wn=0.5u wp=1.2u
+Xa0 selb0 hl vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xb0 selb0 wb1 n0 vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+Xc0 n0 fb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xd0 p0 hl vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; HL is static here, so its pull-up is wide
+Xe0 selb0 wb1 p0 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xf0 selb0 fb p0 vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+Xi0 selb0 sel0 vdd vss loop_inv wn=1u wp=2.4u
 
 * middle paths
-Xp1 w1 wb2 fb f sel1 selb1 vdd vss loop_path
+Xp1 w1 wb2 fb f sel1 selb1 vdd vss loop_path wn=1.2u wp=1.5u ; W1 also feeds the hold logic
 Xp2 w2 wb3 fb f sel2 selb2 vdd vss loop_path
 Xp3 w3 wb4 fb f sel3 selb3 vdd vss loop_path
 Xp4 w4 wb5 fb f sel4 selb4 vdd vss loop_path
@@ -230,18 +238,30 @@ Xp19 w19 wb20 fb f sel19 selb19 vdd vss loop_path
 Xp20 w20 wb21 fb f sel20 selb20 vdd vss loop_path
 Xp21 w21 wb22 fb f sel21 selb21 vdd vss loop_path
 Xp22 w22 wb23 fb f sel22 selb22 vdd vss loop_path
-Xp23 w23 wb24 fb f sel23 selb23 vdd vss loop_path
+Xp23 w23 wb24 fb f sel23 selb23 vdd vss loop_path wn=1.1u wp=1.4u ; WB24 also feeds the hold logic
 
 * The end paths and path 12 have a branch to VSS and so keep their own enable device,
 * because a branch to f would short f to VSS in a hold.
 
 * path 12: also selected while RUNB
-Xs12 fb w12 wb13 runb selb12 vdd vss loop_aoi31 wn=1u wp=1.6u
-Xi12 selb12 sel12 vdd vss loop_inv wn=0.5u wp=1.2u
+Xa12 selb12 runb vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xb12 selb12 w12 n12 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xc12 n12 wb13 m12 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xd12 m12 fb vss vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+Xe12 p12 runb vdd vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+Xf12 selb12 w12 p12 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xg12 selb12 wb13 p12 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xh12 selb12 fb p12 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xi12 selb12 sel12 vdd vss loop_inv wn=1u wp=2.4u
 
 * path 24: HH | fb & W24
-Xs24 fb w24 hh selb24 vdd vss loop_aoi21 wn=1u wp=1.6u
-Xi24 selb24 sel24 vdd vss loop_inv wn=0.5u wp=1.2u
+Xa24 selb24 hh vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xb24 selb24 w24 n24 vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+Xc24 n24 fb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xd24 p24 hh vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+Xe24 selb24 w24 p24 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xf24 selb24 fb p24 vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+Xi24 selb24 sel24 vdd vss loop_inv wn=1u wp=2.4u
 .ends
 
 .subckt sigvtm_loop VDD VDDC VSS CLK PD CLKG RUN RUNB RCK

@@ -7,5 +7,5 @@ xh1 mid PD VDD VDD sg13_lv_pmos w=8u l=0.13u m=12 ad=2.72p as=2.72p pd=16.68u ps
 xh2 VDDC PD mid VDD sg13_lv_pmos w=8u l=0.13u m=12 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * core decoupling, about 20 pF of gate
-xdec VDDC VDDC VSS VSS sg13_lv_nmos w=10u l=10u m=22 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xdec VSS VDDC VSS VSS sg13_lv_nmos w=10u l=10u m=22 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 .ends sigvtm_pgate

@@ -47,21 +47,26 @@ xt8 T7 T8 NB PB VDD VSS sigvtm_stage
 xt9 T8 T9 NB PB VDD VSS sigvtm_stage
 xt10 T9 T10 NB PB VDD VSS sigvtm_stage
 xt11 T10 T11 NB PB VDD VSS sigvtm_stage
-xt12 T11 T12 NB PB VDD VSS sigvtm_stage
 
-* tap buffers, so the interpolator inputs do not load the chain
-xb0 N7 B0 NB PB VDD VSS sigvtm_stage2
-xb2 T2 B2 NB PB VDD VSS sigvtm_stage2
-xb4 T4 B4 NB PB VDD VSS sigvtm_stage2
-xb6 T6 B6 NB PB VDD VSS sigvtm_stage2
-xb8 T8 B8 NB PB VDD VSS sigvtm_stage2
-xb10 T10 B10 NB PB VDD VSS sigvtm_stage2
+* Tap buffers are plain inverters: strong enough that the interpolators' inputs barely change their
+* delay, so moving one interpolator does not move the others' levels.
+xb0p B0 N7 VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xb0n B0 N7 VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xb2p B2 T2 VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xb2n B2 T2 VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xb4p B4 T4 VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xb4n B4 T4 VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xb6p B6 T6 VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xb6n B6 T6 VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xb8p B8 T8 VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xb8n B8 T8 VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xb10p B10 T10 VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xb10n B10 T10 VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* comparator clock, rises after the latest feedback phase of the RING-high pass and drives 24 comparators
-xr1p rck1 T12 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xr1n rck1 T12 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xr2p rck2 rck1 VDD VDD sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xr2n rck2 rck1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xr3p RCK rck2 VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.7p as=1.7p pd=11.36u ps=11.36u
-xr3n RCK rck2 VSS VSS sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+* comparator clock, rises one stage after the latest feedback phase of the RING-high pass and drives 24
+* comparators; it is taken early so that the new selection settles before the next pass reaches the mux
+xr1p rck1 T11 VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xr1n rck1 T11 VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xr2p RCK rck1 VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.7p as=1.7p pd=11.36u ps=11.36u
+xr2n RCK rck1 VSS VSS sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
 .ends sigvtm_ring

@@ -1,0 +1,45 @@
+# sigvtm: benches, tests and sign-off. Every target runs from the repository root.
+
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+export SIGVTM_JOBS = $(JOBS)
+
+.PHONY: test unit signoff demo ring-curve levels thresholds loop-bench sadff-bench dr2 clean
+
+# the test command that CI runs
+test: unit signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+unit:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff:
+	signoff run signoff/sigvtm.toml
+
+# the main job: a DC input and a slow ramp at typical, codes printed and plotted
+demo:
+	$(PYTHON) benches/demo.py
+
+# block runs behind the design, with their results recorded in doc/
+ring-curve:
+	$(PYTHON) benches/ring_curve.py
+
+levels:
+	$(PYTHON) cells/place_levels.py curve
+	$(PYTHON) cells/place_levels.py feedback
+
+thresholds:
+	$(PYTHON) cells/place_levels.py thresholds
+
+loop-bench:
+	$(PYTHON) benches/loop.py build/loop
+
+sadff-bench:
+	$(PYTHON) benches/sadff.py build/sadff
+
+dr2:
+	$(PYTHON) benches/dr2.py
+
+clean:
+	rm -rf build

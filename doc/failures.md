@@ -1,0 +1,76 @@
+# Design failures
+
+Each entry is a failure met while designing sigvtm, with its cause and the fix. Open ones say so.
+
+## Ring and sampler
+
+**A 30 um pmos finger gave 11 uA where five 6 um fingers gave 26 uA.** The kit's PSP card is only valid up to
+about 10 um of finger width, and a single wide finger falls outside it. Every device wider than 8 um is now
+split with ng (or m), in every cell.
+
+**The degenerated sampler in S1's discharge path ran out of headroom.** With VDIV at 0.72 of the rail, the
+source of the degenerated nmos sits at up to 0.74 V while S1's output must still swing down to the next stage's
+threshold, so the current collapsed at the top of the range. The divider string now feeds a diode-connected
+nmos and S1 mirrors that current, so the string itself is the degeneration.
+
+**Starvers placed next to the output loaded it with their channel capacitance.** A 10 um by 2 um starver in
+triode adds about 150 fF to the integrating node, which made the ring run at a fifth of the expected frequency.
+The starvers sit at the rails in every stage.
+
+**S1's delay hardly depended on its current.** With both edges of S1 starved, its node never reached the rail
+within half a period, so each edge started from wherever the last one left it and the delay followed the rest
+of the ring instead of the current (span 216 ps instead of about 600). The sampler is now two stages, S1 and S4,
+each discharging with the sampled current on one pass and reset by a strong pmos on the other, so every
+integration starts from VDD. This also keeps the two halves of the period equal.
+
+**The mux path took 620 ps.** The interpolator node drove 25 transmission gates, and a NOR with the clamp input
+drove RING. The interpolators got an output buffer, the gates shrank to 0.5/1 um, RING is driven by an inverter,
+and the clamp moved to S1 (RUN low holds S1's node high, which settles every stage).
+
+**The sampler's mirror gate was kicked by the edges of S1.** The diode's node has about 8 kOhm, and the
+starvers' gate capacitance couples every edge into it. VDIV carries 1 pF of MIM, which still leaves 20 MHz.
+
+**The mid-scale free-running period moves by +65% at ss_1v08_m20 and -32% at ff_1v32_105 (open).** The bias is a
+constant-gm beta multiplier, whose current moves 0.62 to 1.65 times over the corners, and the stage delays
+follow it. This is far beyond the 10% drift budget, so the corners fall outside the feedback range. It is listed
+in signoff/pending and in doc/ring_curve.md.
+
+## Loop timing and logic
+
+**A ring-clocked 24-bit register with its decode needed 700 devices and missed the slow corner by 1.7 ns.** A
+leading-ones decode in 350 ps at ss costs either a long ripple or a large prefix tree, and 25 select latches
+after it added more. The comparators are now clocked by the ring's late tap RCK and sample threshold phases
+derived from CLK, so their SR latches are the ring-clocked register and their outputs change right after the
+latest feedback phase, inside the mux's safe window. The loop logic keeps only the hold flip-flops, the decode
+and the wake-up logic.
+
+## Bias
+
+**A core of 100 um^2 devices settled in 400 to 800 ns.** The gate load on the core's mirror nodes with a loop
+gain of about 0.67 is slow. The core devices are 18 to 74 um^2, and the mismatch cost is measured (ring-mean
+current sigma of 1.9 to 2.6% at the slow corner, open against the 0.4% that DR10 asks for).
+
+**The core crawled for 250 ns after power-down fell.** A pmos start-up from the pmos gate to the nmos gate turned
+off with the core still near 1 uA. The start-up is an nmos from VDD gated by PB.
+
+**Power-down current reached 97 nA at ff_1v32_105.** Minimum-length switches leak about 7 nA/um at 105 C. The
+switches were narrowed and a slew booster and a clamp removed.
+
+**A 1 um branch switch dropped 0.24 V and took I*R under 0.2 V.** It was widened to 2 um.
+
+**The bias noise is 0.04% of the stage current in 1 MHz, against 0.01% (open).** Flicker in the L = 1 um
+references and the core pmos dominates, and the beta multiplier's loop gain multiplies the core's noise by about
+3. Reaching 0.01% would take about 1 mW.
+
+## Comparator
+
+**At the slow corner the latch had 80 ps of dead time and -130 ps of offset.** The minimum-length input pair and
+latch nmos are nearly off at the 0.66 V crossing at -20 C. Both use L = 0.2 um, whose threshold is lower.
+
+**Near-balanced decisions took 1.0 to 1.2 ns at ss.** Full-swing D/DB reverse during regeneration and leave the
+winning side without a discharge path. An always-on nmos bridge between the internal nodes fixes it.
+
+**The threshold moved 9 ps with the previous decision.** The internal nodes precharged only to VDD - Vt and kept
+the last imbalance. A pmos equalizer gated by the clock leaves about 1 ps.
+
+**A 2 um input pair kicked D/DB by up to 245 mV.** The pair is 1 um now, about 0.1 V of kickback.
