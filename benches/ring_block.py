@@ -5,7 +5,10 @@ import numpy as np
 from measure.waves import read_wrdata
 import simlib
 
-RING_LEAVES = ["sigvtm_stage", "sigvtm_pi", "sigvtm_ring", "sigvtm_mux", "sigvtm_div", "sigvtm_bias"]
+# the bias that every starved delay takes its current from, as the top instances it
+LOCK_LEAVES = []
+BIAS = "xbias vdd 0 pd nb pb sigvtm_bias"
+RING_LEAVES = ["sigvtm_stage", "sigvtm_pi", "sigvtm_ring", "sigvtm_mux", "sigvtm_div", "sigvtm_bias"] + LOCK_LEAVES
 
 # the comparators' 24 clock inputs and the wire on RCK, and the wire on RING
 LOADS = """
@@ -34,7 +37,7 @@ vrail rsrc 0 {{vrail}}
 rrail rsrc vrail 10
 vpd pd 0 0
 vrun run 0 pwl(0 0 1n 0 1.05n {{vdd}})
-xbias vdd 0 pd nb pb sigvtm_bias
+{BIAS}
 xdiv vrail vdiv pd vdd 0 sigvtm_div
 xring ring run vdiv nb pb b0 b2 b4 b6 b8 b10 rck vdd 0 sigvtm_ring
 xbank b0 b2 b4 b6 b8 b10 {phases} nb pb vdd 0 sigvtm_fbank

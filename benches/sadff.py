@@ -14,14 +14,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
-OSDI = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi"
+sys.path.insert(0, str(ROOT / "benches"))
+import simlib  # noqa: E402
 
-CORNERS = {
-    "tt_1v20_27": ("mos_tt", "res_typ", "cap_typ", 27, 1.20),
-    "ss_1v08_m20": ("mos_ss", "res_wcs", "cap_wcs", -20, 1.08),
-    "ff_1v32_105": ("mos_ff", "res_bcs", "cap_bcs", 105, 1.32),
-}
+CORNERS = {name: corner["vdd"] for name, corner in simlib.corners().items()}
 TYPICAL = "tt_1v20_27"
 SLOW = "ss_1v08_m20"
 
@@ -40,39 +36,15 @@ BALANCED_LIMIT = 1000.0 # ps, slow corner, 1 ps from the balance point
 POWER_LIMIT = 12.0      # uW, typical
 NOISE_LIMIT = 1.0       # ps rms
 
-SPICEINIT = f"""set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-osdi {OSDI}/mosvar.osdi
-osdi {OSDI}/psp103.osdi
-osdi {OSDI}/psp103_nqs.osdi
-osdi {OSDI}/r3_cmc.osdi
-"""
 
 # at most two ngspice processes at a time
 SLOTS = threading.Semaphore(2)
 
 
-def corner_header(corner, seed=None):
-    mos, res, cap, temp, vdd = CORNERS[corner]
-    lines = [
-        f".lib {MODELS}/cornerMOSlv.lib {mos}{'_mismatch' if seed is not None else ''}",
-        f".lib {MODELS}/cornerMOShv.lib {mos}",
-        f".lib {MODELS}/cornerRES.lib {res}",
-        f".lib {MODELS}/cornerCAP.lib {cap}",
-        f".temp {temp}",
-        f".param vdd={vdd}",
-    ]
-    if seed is not None:
-        lines.append(f".option seed={seed}")
-    return "\n".join(lines) + "\n"
-
-
 def ngspice(folder, deck, corner, files, seed=None):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "corner.inc").write_text(corner_header(corner, seed))
+    (folder / ".spiceinit").write_text(simlib.spiceinit())
+    (folder / "corner.inc").write_text(simlib.header(corner, seed))
     for name, text in files.items():
         (folder / name).write_text(text)
     shutil.copy(ROOT / "benches" / deck, folder / deck)
@@ -198,12 +170,12 @@ class Bench:
             self.runs += 1
         ngspice(folder, "sadff.sp", corner,
                 {"stimulus.inc": stimulus.text(), "sigvtm_sadff.sp": self.cell_text}, seed)
-        return Waves(folder, CORNERS[corner][4])
+        return Waves(folder, CORNERS[corner])
 
     # calibration: data edges while CLK is low, at least 0.7 ns from a clock edge
 
     def calibrate(self, corner, data_ramp, name):
-        vdd = CORNERS[corner][4]
+        vdd = CORNERS[corner]
         stim = Stimulus(vdd, data_ramp)
         # The input capacitance changes with CLK, so every data edge is placed while CLK is low, as
         # are the edges near the decisions. Five cycles decide 1, five decide 0, six alternate.
@@ -278,7 +250,7 @@ class Bench:
     # the undisturbed D/DB crossing (positive: crossing first), before is the previous decision
 
     def cases(self, folder, corner, cal, data_ramp, cases, supply_ramp=False, seed=None, input_offset=0.0):
-        vdd = CORNERS[corner][4]
+        vdd = CORNERS[corner]
         stim = Stimulus(vdd, data_ramp, supply_ramp, input_offset)
         t = SUPPLY_START + SUPPLY_RAMP + 1500.0 if supply_ramp else FIRST_EDGE
         plan = []
@@ -361,7 +333,7 @@ class Bench:
     # one corner
 
     def corner(self, corner, mismatch):
-        vdd = CORNERS[corner][4]
+        vdd = CORNERS[corner]
         cal = self.calibrate(corner, SLOW_RAMP, "calibrate")
         cal_fast = self.calibrate(corner, FAST_RAMP, "calibrate_fast")
 
