@@ -5,15 +5,19 @@
 * lv pull-down under 0.8 V.
 .subckt sigvtm_div VRAIL VDIV PD VDD VSS
 
-* rail switch, under 0.5% of the string at VRAIL 0.96 V, slow corner
-xsw vsw gate VRAIL VRAIL sg13_hv_pmos w=20u l=0.45u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+* Rail switch. At VRAIL 0.96 V a 20 um switch has 1.5 kOhm (tt) to 2.1 kOhm (ss); 160 um keeps its drop
+* at 0.45 to 0.57% of the string there.
+xsw vsw gate VRAIL VRAIL sg13_hv_pmos w=160u l=0.45u ng=20 ad=30p as=30p pd=180u ps=180u
 
-* string, 170 kOhm in five equal segments
-xr1 vsw s1 VSS rppd w=0.5u l=65.4u b=0
-xr2 s1 s2 VSS rppd w=0.5u l=65.4u b=0
-xr3 s2 s3 VSS rppd w=0.5u l=65.4u b=0
-xr4 s3 s4 VSS rppd w=0.5u l=65.4u b=0
-xr5 s4 VDIV VSS rppd w=0.5u l=65.4u b=0
+* string, 40 kOhm in five equal segments
+xr1 vsw s1 VSS rppd w=1u l=30.6u b=0
+xr2 s1 s2 VSS rppd w=1u l=30.6u b=0
+xr3 s2 s3 VSS rppd w=1u l=30.6u b=0
+xr4 s3 s4 VSS rppd w=1u l=30.6u b=0
+xr5 s4 VDIV VSS rppd w=1u l=30.6u b=0
+
+* VDIV to ground in power-down, so that the long mirror devices are off
+xpdn VDIV PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * gate control: 0.5 MOhm up to VRAIL, released by a cascoded pair while running
 xrpu1 VRAIL pu VSS rppd w=0.5u l=500u b=0

@@ -30,10 +30,38 @@ and the clamp moved to S1 (RUN low holds S1's node high, which settles every sta
 **The sampler's mirror gate was kicked by the edges of S1.** The diode's node has about 8 kOhm, and the
 starvers' gate capacitance couples every edge into it. VDIV carries 1 pF of MIM, which still leaves 20 MHz.
 
-**The mid-scale free-running period moves by +65% at ss_1v08_m20 and -32% at ff_1v32_105 (open).** The bias is a
+**The mid-scale free-running period moved by +65% at ss_1v08_m20 and -32% at ff_1v32_105.** The bias is a
 constant-gm beta multiplier, whose current moves 0.62 to 1.65 times over the corners, and the stage delays
-follow it. This is far beyond the 10% drift budget, so the corners fall outside the feedback range. It is listed
-in signoff/pending and in doc/ring_curve.md.
+follow it, so the corners fall outside the feedback range. The fix is the period lock (sigvtm_lock), which
+holds a replica of the starved stage at one clock period.
+
+**A 100 um^2 sampler mirror that was switched off between integrations dumped its channel charge.** With its
+drain at 0 V it pulled S1's node from 1.2 to 0.28 V in 100 ps and kicked VDIV by 25 mV. The mirror now always
+conducts and is steered to VDD between integrations, and each integration ends on the stage's own output.
+
+**The sampler detector fired late with a weak pmos.** S1's node fell to about 0.4 V before the detector moved, so
+the mirror left saturation and the delay stopped following the current. The detector pmos is 2u/0.25u.
+
+**S1 was 30 ps slower than S4.** A series switch stack left an internal node on the shared mirror drain in one
+stage's idle state only. A single switch driven by a gated enable fixed it.
+
+**A 20 um rail switch dropped 9.5% of a 17 kOhm string at 0.96 V (tt).** The string is 40 kOhm with a 2x mirror,
+and the switch is 160 um, which drops 0.45% (tt) and 0.57% (ss) at 0.96 V. The old 20 um switch with the
+170 kOhm string worked out from its measured on-resistance to 0.9% (tt) and 1.2% (ss), not the 0.5% its comment
+claimed.
+
+**Long mirror devices leaked about 0.3 uA in power-down at 105 C through the steering device.** The steering
+includes RUN, and the divider clamps VDIV in power-down.
+
+**A W/L 1 mirror ran out of headroom at -20 C and lost 19% of A.** It is W/L 2 at 151 um^2.
+
+**The rail switch takes 296 ns to turn off after PD rises (open).** The gate of the 160 um switch rises through
+the 0.5 MOhm pull-up. A cross-coupled hv level shifter is the planned fix.
+
+**The sampler's unlocked logic bends the slow-corner curve by 1.36% of full scale (open).** The enable, the
+steering handover and the output inverter (217 ps at typical) are unstarved, so they move about +50% at ss and
+-27% at ff, and the corners no longer map onto the typical curve as gain and offset alone. Code gain comes out at
+0.675 (ss) and 1.241 (ff) of typical from benches/sampler.py fits.
 
 ## Loop timing and logic
 
