@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it and saw only the requirements and the
 plan. Their findings are DR1 to DR13. A second reading of the plan gave the cases SR1 to SR5. Three changes made
 during the first cut changed the architecture, so they were reviewed the same way against the finished
-circuits; they are AR1 to AR3. Each row gives the failing case, its severity, the fix (or the reason for none)
-and the test or run that covers it. Results of the runs are in doc/results.md.
+circuits; they are AR1 to AR3. The first cut's netlists and a ring block run at three corners were then read
+again, and the revised plan (period lock, levels along the hyperbola, leading-ones decode, overrange by counting
+RCK edges) was reviewed in turn; those findings are DR14 to DR25. Each row gives the failing case, its severity,
+the fix (or the reason for none) and the test or run that covers it. A row whose run has not been made says so.
 
 .. list-table::
    :header-rows: 1
@@ -143,3 +145,88 @@ and the test or run that covers it. Results of the runs are in doc/results.md.
      - moderate
      - The switch is 20 um of hv pmos, under 0.5% of the 170 kOhm string at 0.96 V.
      - dc_nine INL at typical.
+   * - DR14
+     - Free-running period at a 1.2 V rail of 3025 ps typical, 5018 ps slow and 2035 ps fast (ring block run, code 0),
+       because the starved stages follow a beta multiplier that moves 0.62 to 1.65 times over the corners. The loop
+       balances at neither extreme.
+     - serious
+     - Period lock (sigvtm_lock): a replica of the starved stage held at one clock period sets NB and PB, so every
+       starved delay is a fixed fraction of T. The first cut of the lock did not settle; the stage's switches were
+       too weak for its delay to follow its current, and the ring's NB/PB capacitance sat inside the loop.
+     - benches/lock.py at three corners; benches/ring_curve.py with the lock. Open while the lock is open.
+   * - DR15
+     - Margin codes on stepped spacing leave the hyperbola, so a corner that moves full scale into them bends the
+       transfer.
+     - serious
+     - Every level lies on the typical curve over the whole level range, equally spaced in typical-equivalent volts
+       (cells/place_levels.py range and feedback).
+     - place_levels.py predict passes each corner's curve through the placed levels; dc_five.
+   * - DR16
+     - Placement targets below code 0's own position, free Newton steps that diverged, and a committed bank whose
+       positions went back and forth along the chain. Measured on that bank: the sum of the two RING-to-A delays
+       runs 2699, 2562, 2644, ... and falls by 1349 ps from code 22 to code 23.
+     - serious
+     - Each target is first checked against what every cell shape can reach; each weight then moves by false
+       position inside a bracket from a swept table, and the script stops with the offending code if the placed
+       delays do not rise with the code.
+     - place_levels.py feedback and thresholds, run in full; the bank is generated, committed with its generator.
+   * - DR17
+     - A word with one bubble selects two paths while measure/ counts the leading ones, so the fed-back code differs
+       from the reported one.
+     - serious
+     - Leading-ones decode: exactly one path for any word, and it is the reported code.
+     - benches/decode.py over every thermometer word, every single bubble and every inverted word.
+   * - DR18
+     - Q changes 0.1 to about 2 ns after CLK rises in range, so a capture on CLK's falling edge can land in the
+       change window.
+     - moderate
+     - The capture edge is chosen from Q's measured change window at three corners, with 0.3 ns of clearance.
+     - Not run yet: it needs the integrated modulator at three corners.
+   * - DR19
+     - A 2u/2u sampler diode gives a current sigma of 4 to 5%, about 2% of full scale for each 1% at the slow corner.
+     - serious
+     - Diode and a 2x mirror shared by S1 and S4 at 151 um^2 each. Eight seeds at ss gave 0.17% sigma of the mirror
+       against the string current; the whole sampler delay still has 5.4 ps sigma from the detector's trip (open).
+     - benches/sampler.py mismatch; mismatch at the slow corner.
+   * - DR20
+     - The PFD sees the replica's delay modulo T. With a wide current range a discharged VCTL at the slow corner
+       settles at 2T.
+     - serious
+     - Current range limited so the replica stays between 0.6T and 1.4T, VCTL preset in power-down, and a start
+       sequence in which the reference side ignores the CLKG edge that launched the replica's first edge. Holding
+       the PFD in reset until the first replica edge, as first planned, pairs edges wrongly for a delay between T
+       and 2T and was replaced.
+     - benches/lock.py prints locked_at_t from the slow end of the range at three corners.
+   * - DR21
+     - A pump reference that falls with the bias, and 0.1 of the error corrected a cycle, take the slow-corner lock
+       to 190 to 260 ns after a 142 ns bias start.
+     - serious
+     - 0.2 to 0.4 of the error corrected a cycle at every corner, pump current proportional to the controlled
+       current (which rises at the slow corner), settled to 0.3% within 150 ns.
+     - startup (bias_startup) and wakeup at three corners.
+   * - DR22
+     - A rail just below range drops one RCK edge every T/d cycles, never two in a row, so OVR never rises and the
+       early words decode to 24 (about 9% of full scale of fold-back).
+     - serious
+     - RCK edges are counted between CLKG edges over an interval that the in-range RCK window never straddles. One
+       empty interval holds code 0 with OVR, two edges hold 24 with OVR and OVRHI, and only a thermometer word
+       near the held end releases the hold.
+     - benches/overrange.py; the macro at VRAIL 0, 0.5, 0.8 and 1.5 V is not run yet.
+   * - DR23
+     - With the sampler's scale moving 30% the level range is 2.45 times full scale and 25 levels leave 7 to 8
+       codes over full scale.
+     - serious
+     - The sampler's scale follows Cox and VDD - Vtrip against rppd, so A moves under 3% over the corners
+       (benches/sampler.py). N is set by place_levels.py range from the corners' typical-equivalent range.
+     - benches/sampler.py curve; place_levels.py range; dc_nine.
+   * - DR24
+     - Code gain goes as 1/A, so a scale of 0.7 times typical puts gain 43% above typical.
+     - moderate
+     - A within 3% of typical; the sampler's unlocked fixed delay still moves the corner gain to 0.675 (ss) and
+       1.241 (ff) of typical by the bench's mapping (open).
+     - dc_five at three corners (gain_corners).
+   * - DR25
+     - At the slow corner 1% of sampler current is 2.0% of full scale and 1% of replica-to-ring current 3.4%.
+     - moderate
+     - Sampler mirror at 0.17% sigma; the replica has its own reference pair, matched to the ring's pair.
+     - mismatch at the slow corner, six seeds; not run yet.
