@@ -28,13 +28,15 @@ CYCLES = 6
 JOBS = 2
 
 # Starver references at the typical locked current, from a tt transient of sigvtm_bias (NB 0.480 V,
-# PB 0.495 V). The same currents are used at every corner because the lock holds them there.
+# PB 0.495 V). The same currents are used at every corner, which stands in for the lock only as far as
+# the starved delays follow their current.
+NB_TYP, PB_TYP = 62.3e-6, 98.2e-6
 REFERENCES = """
-inb vdd nb pwl(0 62.3u {pd_at} 62.3u {pd_edge} {nb_after})
+inb vdd nb pwl(0 {nb} {pd_at} {nb} {pd_edge} {nb_after})
 xnr nb nb 0 0 sg13_lv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xnbc nb pd 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcn nb 0 cap_cmim w=36.5u l=36.5u
-ipb pb 0 pwl(0 98.2u {pd_at} 98.2u {pd_edge} {pb_after})
+ipb pb 0 pwl(0 {pb} {pd_at} {pb} {pd_edge} {pb_after})
 xpr pb pb vdd vdd sg13_lv_pmos w=9.8u l=1u m=2 as=3.332p ad=3.332p ps=20.28u pd=20.28u
 xcp vdd pb cap_cmim w=25.8u l=25.8u
 """
@@ -42,9 +44,10 @@ xcp vdd pb cap_cmim w=25.8u l=25.8u
 
 def references(off_at=None):
     """Bias references, switched off at off_at (s) like the bias in power-down."""
+    nb, pb = NB_TYP, PB_TYP
     if off_at is None:
-        return REFERENCES.format(pd_at=1, pd_edge=2, nb_after="62.3u", pb_after="98.2u")
-    return REFERENCES.format(pd_at=off_at, pd_edge=off_at + 1e-9, nb_after=0, pb_after=0)
+        return REFERENCES.format(nb=nb, pb=pb, pd_at=1, pd_edge=2, nb_after=nb, pb_after=pb)
+    return REFERENCES.format(nb=nb, pb=pb, pd_at=off_at, pd_edge=off_at + 1e-9, nb_after=0, pb_after=0)
 
 
 def inverter(name, source, out):
@@ -148,8 +151,18 @@ def curve_measure(corner, vrail, folder):
         raise simlib.SimError(f"{folder}: too few input edges")
     s1 = delays(ring_up, crossings(time, n2, vdd / 2, True))
     own = delays(ring_up, crossings(time, n1, vdd / 2, False))
+    n1_down = crossings(time, n1, vdd / 2, False)
+    n1_up = crossings(time, n1, vdd / 2, True)
+    s2 = np.concatenate([delays(n1_down[n1_down > start], crossings(time, n2, vdd / 2, True)),
+                         delays(n1_up[n1_up > start], crossings(time, n2, vdd / 2, False))])
     s4 = delays(n3_up, crossings(time, n5, vdd / 2, True))
     own4 = delays(n3_up, crossings(time, n4, vdd / 2, False))
+
+    # the reset edges pass the sampler unstarved, so they are part of its unlocked delay
+    ring_down = crossings(time, ring, vdd / 2, False)
+    n3_down = crossings(time, n3, vdd / 2, False)
+    reset = delays(ring_down[ring_down > start], crossings(time, n1, vdd / 2, True))
+    reset4 = delays(n3_down[n3_down > start], crossings(time, n4, vdd / 2, True))
 
     # Power over three whole periods. The steered mirror current flows all the time, while the reset charge
     # comes once a ring period, which is one clock period in the ring and two in this bench.
@@ -162,8 +175,9 @@ def curve_measure(corner, vrail, folder):
 
     string = np.mean(i_string[window])
     switch_volts = np.mean(vrail - 10 * (-i_rail[window]) - switched[window])
-    return {"s1": float(np.mean(s1)), "s1_spread": float(np.ptp(s1)), "s4": float(np.mean(s4)),
-            "own": float(np.mean(own)), "own4": float(np.mean(own4)), "vdiv": float(np.mean(vdiv[window])),
+    return {"s1": float(np.mean(s1)), "s1_spread": float(np.ptp(s1)), "s2": float(np.mean(s2)),
+            "s4": float(np.mean(s4)), "own": float(np.mean(own)), "own4": float(np.mean(own4)),
+            "reset": float(np.mean(reset)), "reset4": float(np.mean(reset4)), "vdiv": float(np.mean(vdiv[window])),
             "vdiv_ripple_mv": float(np.ptp(vdiv[window]) * 1e3),
             "switch_pct": float(100 * switch_volts / np.mean(switched[window] - vdiv[window])),
             "string_ua": float(string * 1e6), "power_uw": float(power * 1e6)}
@@ -183,19 +197,19 @@ def run_curve(work):
     jobs = [(corner, float(volts), str(work / "curve" / f"{corner}_v{volts:.3f}"), None)
             for corner in CORNERS for volts in VOLTS]
     points = simlib.parallel(curve_point, jobs, JOBS)
-    scales, owns = {}, {}
+    inside = (VOLTS >= FULL_SCALE[0] - 1e-9) & (VOLTS <= FULL_SCALE[1] + 1e-9)
+    scales, owns, shares, fixed_parts, resets = {}, {}, {}, {}, {}
     for corner in CORNERS:
         rows = [point for job, point in zip(jobs, points) if job[0] == corner]
         print(f"# {corner}")
-        print("#  VRAIL   S1 ps  N1 ps  S4-S1 ps  fit ps  VDIV V  ripple mV  switch %  string uA  power uW")
+        print("#  VRAIL   S1 ps  N1 ps  reset ps  S4-S1 ps  fit ps  VDIV V  ripple mV  switch %  string uA  power uW")
         s1 = np.array([row["s1"] for row in rows]) * 1e12
         (scale, offset, fixed), residual = fit(VOLTS, s1)
         for volts, row, error in zip(VOLTS, rows, residual):
-            print(f"#  {volts:5.3f} {row['s1'] * 1e12:7.1f} {row['own'] * 1e12:6.1f} "
+            print(f"#  {volts:5.3f} {row['s1'] * 1e12:7.1f} {row['own'] * 1e12:6.1f} {row['reset'] * 1e12:9.1f} "
                   f"{(row['s4'] - row['s1']) * 1e12:8.1f} {error:7.2f} {row['vdiv']:7.4f} "
                   f"{row['vdiv_ripple_mv']:9.2f} {row['switch_pct']:9.3f} {row['string_ua']:10.2f} "
                   f"{row['power_uw']:9.1f}")
-        inside = (VOLTS >= FULL_SCALE[0] - 1e-9) & (VOLTS <= FULL_SCALE[1] + 1e-9)
         span = hyperbola(FULL_SCALE[0], scale, offset, fixed) - hyperbola(FULL_SCALE[1], scale, offset, fixed)
         scales[corner] = scale
         print(f"{corner}.a_ps_v = {scale:.2f}")
@@ -209,10 +223,21 @@ def run_curve(work):
         own = np.array([row["own"] for row in rows]) * 1e12
         (own_scale, own_offset, own_fixed), own_residual = fit(VOLTS, own)
         owns[corner] = (own, (own_scale, own_offset, own_fixed))
+        fixed_parts[corner] = own_fixed
         print(f"{corner}.own_a_ps_v = {own_scale:.2f}")
         print(f"{corner}.own_v0_v = {own_offset:.4f}")
         print(f"{corner}.own_c_ps = {own_fixed:.2f}")
         print(f"{corner}.own_fit_rms_ps = {np.sqrt(np.mean(own_residual ** 2)):.3f}")
+        print(f"{corner}.own_fit_max_ps = {np.max(np.abs(own_residual)):.3f}")
+
+        # a pass through the sampler: integration on one edge, reset on the other
+        reset = np.array([row["reset"] for row in rows]) * 1e12
+        resets[corner] = float(np.mean(reset))
+        share = own + reset
+        shares[corner] = (share, fit(VOLTS, share)[0])
+        print(f"{corner}.reset_ps = {np.mean(reset):.2f}")
+        print(f"{corner}.s2_ps = {np.mean([row['s2'] for row in rows]) * 1e12:.2f}")
+        print(f"{corner}.reset_range_ps = {np.ptp(reset):.2f}")
 
         s4_minus_s1 = np.array([row["s4"] - row["s1"] for row in rows]) * 1e12
         print(f"{corner}.s4_minus_s1_max_ps = {np.max(np.abs(s4_minus_s1)):.2f}")
@@ -222,20 +247,23 @@ def run_curve(work):
             print(f"{corner}.power_uw_{volts:.2f}v = {row['power_uw']:.1f}")
     for corner in CORNERS:
         print(f"{corner}.a_vs_typ_pct = {100 * (scales[corner] / scales['tt_1v20_27'] - 1):.2f}")
-    equivalent_range(owns)
+        print(f"{corner}.own_c_vs_typ_ps = {fixed_parts[corner] - fixed_parts['tt_1v20_27']:.2f}")
+        print(f"{corner}.reset_vs_typ_ps = {resets[corner] - resets['tt_1v20_27']:.2f}")
+    equivalent_range(owns, "")
+    equivalent_range(shares, "pass.")
 
 
-def equivalent_range(owns):
-    """Typical-equivalent rail of each corner's own delay (RING to N1) over full scale.
+def equivalent_range(delays_by_corner, prefix):
+    """Typical-equivalent rail of each corner's delay over full scale.
 
     Each corner's delay is mapped onto the typical fit. A change of A and V0 alone maps full scale onto a
     straight line; its slope is the corner's code gain against typical, and what is left is the bend.
     """
-    scale, offset, fixed = owns["tt_1v20_27"][1]
+    scale, offset, fixed = delays_by_corner["tt_1v20_27"][1]
     inside = (VOLTS >= FULL_SCALE[0] - 1e-9) & (VOLTS <= FULL_SCALE[1] + 1e-9)
     low, high = [], []
     for corner in CORNERS:
-        delay = owns[corner][0][inside]
+        delay = delays_by_corner[corner][0][inside]
         if np.any(delay <= fixed):
             raise simlib.SimError(f"{corner}: delay below the typical fixed part, no typical equivalent")
         equivalent = offset + scale / (delay - fixed)
@@ -243,11 +271,12 @@ def equivalent_range(owns):
         bend = equivalent - (slope * VOLTS[inside] + intercept)
         low.append(equivalent[0])
         high.append(equivalent[-1])
-        print(f"{corner}.typ_equiv_0v96 = {equivalent[0]:.4f}")
-        print(f"{corner}.typ_equiv_1v44 = {equivalent[-1]:.4f}")
-        print(f"{corner}.gain_vs_typ = {slope:.4f}")
-        print(f"{corner}.bend_pct_fs = {100 * np.max(np.abs(bend)) / slope / (FULL_SCALE[1] - FULL_SCALE[0]):.3f}")
-    print(f"typ_equiv_range_x_fs = {(max(high) - min(low)) / (FULL_SCALE[1] - FULL_SCALE[0]):.3f}")
+        print(f"{prefix}{corner}.typ_equiv_0v96 = {equivalent[0]:.4f}")
+        print(f"{prefix}{corner}.typ_equiv_1v44 = {equivalent[-1]:.4f}")
+        print(f"{prefix}{corner}.gain_vs_typ = {slope:.4f}")
+        print(f"{prefix}{corner}.bend_pct_fs = "
+              f"{100 * np.max(np.abs(bend)) / slope / (FULL_SCALE[1] - FULL_SCALE[0]):.3f}")
+    print(f"{prefix}typ_equiv_range_x_fs = {(max(high) - min(low)) / (FULL_SCALE[1] - FULL_SCALE[0]):.3f}")
 
 
 def mirror_point(job):

@@ -49,15 +49,14 @@ xr2n RCK rck1 VSS VSS sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.
 .ends sigvtm_ring
 
 * Sampler: the diode that takes the divider's string current, one mirror shared by S1 and S4, and the
-* two integrating stages. S1 integrates while RING is high and S4 while N3 is high, which never overlap in
-* the ring, so one mirror serves both and their currents are equal by construction. The mirror never turns
-* off: between integrations its current is steered to VDD through xd, because a 100 um2 device dropped
-* into triode dumps its channel charge onto the integrating node and kicks VDIV.
+* two integrating stages. S1 integrates while RING is high and S4 while N3 is high, each up to its own
+* output edge, and those windows never overlap in the ring, so one mirror serves both. The mirror never
+* turns off: between integrations its current is steered to VDD through xd, because a 100 um2 device
+* dropped into triode dumps its channel charge onto the integrating node and kicks VDIV.
 .subckt sigvtm_sampler RING N1 N3 N4 RUN VDIV NB VDD VSS
 
 * Diode and 2x mirror, 151 um2 each, which held the mirror against the string within 0.45% in 8 seeds at
-* ss. At W/L 1 the mirror ran out of headroom at -20 C (A fell 19%). The gates are VDIV's only capacitor,
-* and it settles to 0.1% in 153 ns after power-down falls.
+* ss. At W/L 1 the mirror ran out of headroom at -20 C (A fell 19%). The gates are VDIV's only capacitor.
 xdn VDIV VDIV VSS VSS sg13_lv_nmos w=17.4u l=8.7u ng=3 ad=2.96p as=2.96p pd=18.76u ps=18.76u
 xnsa sn VDIV VSS VSS sg13_lv_nmos w=17.4u l=8.7u ng=3 ad=2.96p as=2.96p pd=18.76u ps=18.76u
 xnsb sn VDIV VSS VSS sg13_lv_nmos w=17.4u l=8.7u ng=3 ad=2.96p as=2.96p pd=18.76u ps=18.76u
@@ -65,56 +64,64 @@ xnsb sn VDIV VSS VSS sg13_lv_nmos w=17.4u l=8.7u ng=3 ad=2.96p as=2.96p pd=18.76
 * floor so the ring never stops
 xnf sn NB VSS VSS sg13_lv_nmos w=0.15u l=3u ad=0.05p as=0.05p pd=0.98u ps=0.98u
 
-* Steering to VDD while neither stage integrates. RUN low turns it off, because in power-down the long
-* mirror devices leak about 0.2 uA at 105 C and xd is the only short device in their path.
-xa1 steerb idle1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xa2 steerb idle4 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xa7 steerb RUN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xa3 steerb idle1 a VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xa4 a idle4 b VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xa8 b RUN VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xa5 steer steerb VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xa6 steer steerb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xd VDD steer sn VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* Steering, taken straight from RING and N3 so that xd lets go while the enable arrives. Each stage's GO
+* falls with its output. RUN low turns xd off, because in power-down the long mirror devices leak about
+* 0.2 uA at 105 C and xd is the only short device in their path.
+xrp runb RUN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xrn runb RUN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
+xsn1 steer RING s1 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsn2 s1 go1 VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsn3 steer N3 s4 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsn4 s4 go4 VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsn5 steer runb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xsp1 p1 RING VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsp2 p1 go1 VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsp3 p2 N3 p1 VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsp4 p2 go4 p1 VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsp5 steer runb p2 VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xd VDD steer sn VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * S1 and S4; S4 has RUN tied high so that the two stages stay identical
-xs1 RING N1 RUN sn idle1 VDD VSS sigvtm_sampler_stage
-xs4 N3 N4 VDD sn idle4 VDD VSS sigvtm_sampler_stage
+xs1 RING N1 RUN sn go1 VDD VSS sigvtm_sampler_stage
+xs4 N3 N4 VDD sn go4 VDD VSS sigvtm_sampler_stage
 .ends sigvtm_sampler
 
-* One sampler stage. A high starts the integration of X from VDD, the detector and the inverter after it
-* pull Y low once X crosses the detector's trip, and Y falling ends the integration and pulls X to ground,
-* so the mirror is back on xd before it leaves saturation and the detector does not sit at its trip.
-* RUN low holds X and Y high.
-.subckt sigvtm_sampler_stage A Y RUN SN IDLE VDD VSS
+* One sampler stage. A high is passed to the integrating switch, the detector fires once X has fallen past
+* its trip, and Y falls. Y falling closes the gate, which ends the integration, and the detector pulls X
+* to ground so that it does not sit at its trip. A falling sets Y without waiting for X. RUN low holds X
+* and Y high.
+.subckt sigvtm_sampler_stage A Y RUN SN GO VDD VSS
 
 * reset and hold
-xp x A VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xh x RUN VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xp x A VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xh x RUN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* Integrate while A, RUN and Y are high. One switch only, because a series stack leaves an internal node
-* on SN in one stage's idle state and not in the other's, which made S1 30 ps slower than S4.
-xgp1 IDLE A VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xgp2 IDLE RUN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xgp3 IDLE Y VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xgn1 IDLE A g1 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xgn2 g1 RUN g2 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xgn3 g2 Y VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xep en IDLE VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xen en IDLE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xnw x en SN VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* gate, open while Y and RUN are high
+xgp1 gob Y VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xgp2 gob RUN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xgn1 gob Y g1 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xgn2 g1 RUN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xop GO gob VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xon GO gob VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* A passed to the switch by a transmission gate, so the integration starts one RC after A
+xen en GO A VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xep en gob A VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xel en gob VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
+xnw x en SN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * Detector. Its gates are most of the integrating capacitance, so the charge to its trip scales with Cox
-* and VDD - Vtrip, and A = R*Q/2 stays within 3% over the corners (rppd and tox against VDD). The short
-* pmos pulls z up before X runs into the mirror's knee.
+* and VDD - Vtrip, and A = R*Q/2 follows rppd and tox against VDD.
 xtp z x VDD VDD sg13_lv_pmos w=2u l=0.25u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xtn z x VSS VSS sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xop Y z VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xon Y z VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* X to ground after Y falls
-xbp yb Y VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xbn yb Y VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
+* Output NAND of Z and A. Its Z side is small because Z's load sets how long the detector lags X.
+xyp1 Y z VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xyp2 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xyn1 Y z y1 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xyn2 y1 A VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* X to ground once Z rises, which also sharpens the detector
 xk1 x A k VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xk2 k yb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xk2 k z VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 .ends sigvtm_sampler_stage

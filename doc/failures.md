@@ -55,13 +55,28 @@ includes RUN, and the divider clamps VDIV in power-down.
 
 **A W/L 1 mirror ran out of headroom at -20 C and lost 19% of A.** It is W/L 2 at 151 um^2.
 
-**The rail switch takes 296 ns to turn off after PD rises (open).** The gate of the 160 um switch rises through
-the 0.5 MOhm pull-up. A cross-coupled hv level shifter is the planned fix.
+**The rail switch took 296 ns to turn off after PD rose, and its pull-up drew about 1.2 uA while running.** The
+gate of the 160 um switch rose through a 1 MOhm rppd pull-up. A cross-coupled level shifter on VRAIL, with
+cascoded lv pull-downs, turns it off in 17.6 ns (ff, VRAIL 1.44 V) and draws nothing once switched.
 
-**The sampler's unlocked logic bends the slow-corner curve by 1.36% of full scale (open).** The enable, the
-steering handover and the output inverter (217 ps at typical) are unstarved, so they move about +50% at ss and
--27% at ff, and the corners no longer map onto the typical curve as gain and offset alone. Code gain comes out at
-0.675 (ss) and 1.241 (ff) of typical from benches/sampler.py fits.
+**The sampler's reset edge was 234 ps and moved +73 ps at ss, and no bench measured it.** RING falling reset X
+and waited for the weak detector nmos. The output is now a NAND of the detector and A, so A falling sets it at
+once: 56.5 ps at typical, +29 ps at ss and -15 ps at ff.
+
+**A balanced detector lifted A by 15.5% at ff.** The mirror drain sits at 0.69 V there, so X ran into the
+switch's knee and the drain's charge joined the integration. The ratioed detector stays.
+
+**Closing the sampler's gate from a starved output let the detector pull X and the mirror drain down with the
+switch still on.** The VDIV ripple at ff and 1.44 V grew from 8.4 to 12.7 mV. The gate stays on the unstarved
+output.
+
+**The sampler's unlocked fixed delay bends the slow-corner curve by 1.29% of full scale (open).** The
+detector fires 150 to 250 mV below its DC trip at ss, because it carries only 4 uA at its trip at 1.08 V and
+-20 C, and that lag goes roughly as the square root of 1/I, so it does not fold into A. With a transmission-gate
+enable and a NAND output the fixed part of RING to N1 moves +67 ps (ss) and -25 ps (ff) against typical
+(benches/sampler.py curve), and the mapping onto the typical curve gives code gain 0.78 (ss) and 1.13 (ff) with
+1.29% and 0.49% of full scale of bend. The sampler delay's mismatch is 4.8 ps sigma at ss (8 seeds) against
+3.7 ps, set by the detector and the handover, not the mirror.
 
 ## Loop timing and logic
 
