@@ -105,6 +105,31 @@ switches were narrowed and a slew booster and a clamp removed.
 references and the core pmos dominates, and the beta multiplier's loop gain multiplies the core's noise by about
 3. Reaching 0.01% would take about 1 mW.
 
+## Period lock
+
+The lock is not landed yet. These failures were met on its first two cuts, which are kept out of the landed
+netlist until the lock settles at every corner.
+
+**The stage's delay barely followed its current.** Its 0.5 um nmos and 1 um pmos switches were weaker than the
+starvers, so a fit a + b/I gave a fixed part of 66 ps (tt), 115 ps (ss) and 39 ps (ff), and the slow corner needed
+about three times the typical current. With switches four times wider the delay went close to 1/I and nearly
+equal over the corners at one current (186, 214 and 212 ps at 62 uA). The second cut starves only the fall, with
+2 um switches.
+
+**The NB branch starved at the slow corner.** An nmos switch passed NB's 0.7 V poorly at 1.08 V. It is a pmos at
+VDD.
+
+**A PFD held in reset until the first replica edge would lock at 2T.** It pairs edges wrongly whenever the delay is
+between T and 2T. The reference side now ignores the CLKG edge that launched the replica's first edge, and a
+reference edge that finds UP still set clears the start and forces UP.
+
+**The lock crawled at low gain and oscillated at higher gain.** The ring's 3 pF on NB and 5 pF on PB sat inside the
+loop as its second pole. The replica gets its own small reference, and the ring's NB follows the same current
+outside the loop.
+
+**The UP pump ran out of headroom at 1.08 V and the lock stopped at 1.09T at the slow corner.** Open in the first
+cut; the second cut's pump is rebuilt.
+
 ## Comparator
 
 **At the slow corner the latch had 80 ps of dead time and -130 ps of offset.** The minimum-length input pair and
