@@ -17,17 +17,13 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELL = os.path.join(ROOT, "cells", "sigvtm_loop.sp")
 LOADS = os.path.join(ROOT, "benches", "loop_loads.sp")
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/ngspice"
-MODELS = PDK + "/models"
 T = 3.90625e-9
-CORNERS = {
-    "tt": ("mos_tt", "res_typ", "cap_typ", 27, 1.20),
-    "ss": ("mos_ss", "res_wcs", "cap_wcs", -20, 1.08),
-    "ff": ("mos_ff", "res_bcs", "cap_bcs", 105, 1.32),
-}
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import simlib  # noqa: E402
+
 CORNER_NAMES = {"tt": "tt_1v20_27", "ss": "ss_1v08_m20", "ff": "ff_1v32_105"}
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n" + "".join(
-    f"osdi {PDK}/osdi/{name}.osdi\n" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"))
+CORNERS = {short: simlib.corners()[name]["vdd"] for short, name in CORNER_NAMES.items()}
+SPICEINIT = simlib.spiceinit()
 
 # W changes this long after the RCK edge (earliest at ff, typical elsewhere)
 W_DELAY = {"tt": 300e-12, "ss": 450e-12, "ff": 150e-12}
@@ -101,10 +97,7 @@ def paths(sel):
 # deck pieces
 
 def header(corner):
-    mos, res, cap, temp, vdd = CORNERS[corner]
-    return (f".lib {MODELS}/cornerMOSlv.lib {mos}\n.lib {MODELS}/cornerMOShv.lib {mos}\n"
-            f".lib {MODELS}/cornerRES.lib {res}\n.lib {MODELS}/cornerCAP.lib {cap}\n"
-            f".temp {temp}\n.include {CELL}\n.include {LOADS}\n"), vdd
+    return (simlib.header(CORNER_NAMES[corner]) + f".include {CELL}\n.include {LOADS}\n"), CORNERS[corner]
 
 
 def pwl(points):
@@ -289,7 +282,7 @@ def bench_decode(rundir, corners, chunks=4, slot=1.0e-9):
     n_bubble = len(bubble_words())
     total = 0
     for corner in corners:
-        v = CORNERS[corner][4]
+        v = CORNERS[corner]
         size = (len(cases) + chunks - 1) // chunks
         parts = [cases[i:i + size] for i in range(0, len(cases), size)]
         res = run_all(rundir, [(f"decode_{corner}_{i}", decode_deck(corner, p, slot)) for i, p in enumerate(parts)])
@@ -340,7 +333,7 @@ def block_deck(corner, words, edges, wdelay, tstop, pd_fall=2e-9, extra_save="")
 
 def check_block(t, w, corner, words, edges, label, quiet=True):
     """Compare each RCK cycle with the model; returns failures and the timing figures."""
-    v = CORNERS[corner][4]
+    v = CORNERS[corner]
     w["t"] = t
     fails = 0
     fig = {"w": (0.0, ""), "rck": (0.0, ""), "both": (0.0, ""), "skew": 0.0}
@@ -475,7 +468,7 @@ def bench_wake(rundir, corners):
     for (name, _), (t, w) in zip(jobs, run_all(rundir, jobs)):
         c, phase = name.split("_")[1:]
         tpd = dict(cases)[phase]
-        v = CORNERS[c][4]
+        v = CORNERS[c]
         edges = crossings(t, w["v(clkg)"], v / 2, tpd, rising=True)
         run = crossings(t, w["v(run)"], v / 2, tpd, rising=True)
         runb = crossings(t, w["v(runb)"], v / 2, tpd, rising=False)
@@ -571,7 +564,7 @@ def bench_pins(rundir):
     if res is None:
         print("pins tt: no result FAIL")
         return 1
-    v = CORNERS["tt"][4]
+    v = CORNERS["tt"]
     caps = {n: -q / v for n, q in zip(names, res)}
     worst = max((c, n) for n, c in caps.items() if n != "CLK")
     ok = worst[0] <= LIMIT_PIN and caps["CLK"] <= 10e-15

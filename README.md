@@ -38,7 +38,7 @@ or the model. A row without a figure is open and listed, with its reason, in sig
 | inl_typ | at most 0.2% FS | open | | | dc_nine is not in CI: the modulator does not convert yet |
 | monotonic_corners, inl_corners, gain_corners | | open | open | open | dc_five is not built (period lock first) |
 | wakeup, power_typ | | open | open | open | need the converting modulator |
-| pd_current | at most 1 uA | | | open | not in CI yet |
+| pd_current | at most 1 uA | | | 0.200 uA | schematic, `signoff sim signoff/sigvtm.toml pdown --corner ff_1v32_105 --at vrail=1.44` (VDD 187.5 nA, VRAIL 12.4 nA) |
 | mismatch rows | | | open | | not built |
 | model and logic rows | | open | open | open | model and digital block not built |
 
