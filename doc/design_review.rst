@@ -99,33 +99,41 @@ the fix (or the reason for none) and the test or run that covers it. A row whose
    * - SR1
      - A badly timed capture of a one-hot select register stores all zeros and stops the ring for good.
      - serious
-     - There is no select register: the comparators' SR latches hold the word and the decode gives at least one
-       path for any word (AR1).
-     - benches/loop.py (every inverted and bubble word).
+     - There is no select register: the comparators' SR latches hold the word and the decode is combinational from
+       it, so every word, however badly timed, selects a path (AR1). The leading-ones decode that replaces the
+       landed one selects exactly one path for any word; it is not landed yet (decode_leading_ones in
+       signoff/pending).
+     - benches/loop.py on the landed decode; benches/decode.py on the new one (0 failures over 584 words at
+       typical, on an earlier revision of the cell).
    * - SR2
      - A collapsed rail is reported as top of scale, with OVR low or the wrong end held.
      - serious
-     - Not fixed: a rail so low that the ring's period exceeds two clock periods can still give words that the
-       hold rule reads as in range. Edge counting between clock edges is the planned fix.
-     - Pending; no bench runs a rail outside full scale yet.
+     - As DR22: RCK edges counted between CLKG edges, one empty interval holds code 0 with OVR. Built in a cut of
+       the loop cell that is not landed; the landed hold still reads end-code jumps (overrange_edge_count in
+       signoff/pending).
+     - benches/overrange.py: a RING period of 2.5 T held code 0 with OVR for 32 of 32 cycles at typical, OVRHI
+       low. The macro at VRAIL 0, 0.5, 0.8 and 1.5 V is not run yet.
    * - SR3
      - A 10% drift budget allows a ring whose corner gain and INL fail once the weights are set.
      - serious
-     - The drift measured is far worse (+65% and -32% of T at the slow and fast corners), so the corner rows are
-       open; the bias must track the sampler before the corner weights are checked.
-     - benches/ring_curve.py and dc_five.
+     - The drift budget outside the sampler is 1.5% of T, held by the period lock (not landed), and
+       cells/place_levels.py places the levels over the corners' typical-equivalent range widened by that drift
+       and predicts INL and gain at the dc_five inputs from each corner's curve before the weights are frozen.
+       The sampler's own fixed delay still moves +67 ps at ss (sampler_drift in signoff/pending).
+     - place_levels.py predict; dc_five. Neither is run yet on a locked ring.
    * - SR4
      - The digital block cannot recover the code that the loop fed back.
      - serious
-     - Q is the word that the decode uses, with OVR and OVRHI giving the held end; the rule (leading ones, OVRHI
-       gives 24, OVR alone gives 0) is measure.codes and must be the digital block's.
-     - tests/test_codes.py; the digital block is not built yet.
+     - The leading-ones decode makes the selected path exactly the reported code, and OVRHI gives the held end
+       (measure.codes has the rule). Open until the decode lands and the capture edge is chosen (capture_edge in
+       signoff/pending).
+     - tests/test_codes.py; benches/decode.py; the digital block is not built yet.
    * - SR5
      - The threshold burst is limited to half a period while RING's low time is much shorter.
      - serious
-     - With AR1 the thresholds come from CLK, whose high time (1.76 ns at 45% duty) bounds the burst, and the two
-       samplers keep RING's halves equal.
-     - place_levels prints the burst; ring_block prints the high time.
+     - Each threshold phase must be high over the whole window in which RCK can arrive, for every in-range code
+       at every corner. No bench prints that clearance yet (threshold_window in signoff/pending).
+     - Not run yet: it needs the placed thresholds on the locked chain.
    * - AR1
      - (Change) The comparators are clocked by the ring's late tap and sample CLK-derived thresholds. A failing
        case would be a comparator output that changes while a feedback phase is moving.
