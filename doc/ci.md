@@ -12,5 +12,4 @@ clone of the commit that added the pdown bench (8 cores, two ngspice runs at a t
 | pdown, ff_1v32_105 at VRAIL 1.44 V (whole macro, 80 ns) | part of the same 271 s | 4.3 min in a separate run of the same bench |
 
 The whole modulator does not convert yet, so neither its simulation rate nor a step chosen by halving has been
-measured on the landed netlist. The first cut's rate (13.5 CPU-minutes per simulated microsecond with the step set
-by accuracy, 31.5 with a 20 ps cap) is the only figure there is, and it was measured on an earlier netlist.
+measured on the landed netlist.
