@@ -78,8 +78,9 @@ corners, so the loop can balance at typical only. A period lock is being built: 
 launched by CLKG and compared with the next CLKG edge by a phase-frequency detector, whose charge pump sets VCTL and
 with it the stage current. Its first cut did not settle (the stage's delay hardly followed its current, and the
 ring's NB/PB capacitance sat inside the loop). Its second cut starves only the stage's fall, gives the replica its
-own reference, and settles at typical in 40.7 ns from its preset; the slow and fast corners do not settle yet. Until
-it does, it stays out of the landed netlist.
+own reference. In benches/lock.py it settles from the preset in 44, 76 and 52 ns at ff, ss and tt, but it holds the
+replica at 0.961T, 1.022T and 0.984T instead of T, and it corrects 0.37 to 1.16 of the error a cycle, against the
+0.2 to 0.4 it needs. Until those are mended and its start-up is run, it stays out of the landed netlist.
 
 ## Departures from the plan
 
