@@ -130,6 +130,11 @@ outside the loop.
 **The UP pump ran out of headroom at 1.08 V and the lock stopped at 1.09T at the slow corner.** Open in the first
 cut; the second cut's pump is rebuilt.
 
+**The second cut holds the replica at 0.961T (ff), 0.984T (tt) and 1.022T (ss) instead of T, and its gain is
+0.37 to 1.16 a cycle (open).** It settles in 44 to 76 ns from every start (benches/lock.py), so the loop works,
+but a static error of that size moves every starved delay by up to 3.9% of T against the 1.5% budget. Its cause
+is not found yet; the phase detector's reset delay and the pump's up/down mismatch are the first suspects.
+
 ## Comparator
 
 **At the slow corner the latch had 80 ps of dead time and -130 ps of offset.** The minimum-length input pair and
