@@ -26,8 +26,9 @@ ring-curve:
 	$(PYTHON) benches/ring_curve.py
 
 levels:
-	$(PYTHON) cells/place_levels.py curve
+	$(PYTHON) cells/place_levels.py range
 	$(PYTHON) cells/place_levels.py feedback
+	$(PYTHON) cells/place_levels.py predict
 
 thresholds:
 	$(PYTHON) cells/place_levels.py thresholds

@@ -58,11 +58,14 @@ def main():
             writer.writerow([f"{v:.3f}", *(f"{periods[c, index]:.2f}" for c in range(len(names)))])
 
     levels = json.loads((HERE.parent / "cells" / "levels.json").read_text())
-    built = max(levels["feedback_target_ps"]) - min(levels["feedback_target_ps"])
+    placed = levels.get("feedback_ps")
+    built = max(placed) - min(placed) if placed else None
     stats = {name: summary(VOLTS, periods[c], built) for c, name in enumerate(names)}
     typical = stats["tt_1v20_27"]["mid_ps"]
-    print(f"feedback range built (period, code 0 to 24): {built:.0f} ps; half a period less 0.4 ns: "
-          f"{T_PS / 2 - 400:.0f} ps of phase against {built / 2:.0f} ps of phase built")
+    if built is None:
+        print("no placed feedback bank in cells/levels.json yet, so no range built to compare")
+    else:
+        print(f"feedback range built (period, first to last code): {built:.0f} ps")
     print("| Corner | Span 0.96 to 1.44 V (ps) | Step ratio | Period at 1.2 V (ps) | Drift against typical (% of T) | Range needed (ps) |")
     print("|---|---|---|---|---|---|")
     for name, item in stats.items():

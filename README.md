@@ -56,7 +56,7 @@ is listed in signoff/pending with its reason, and CI prints that list at the end
 
 The block benches behind the design are make targets or plain commands, and their results are recorded in doc/:
 `make ring-curve`, `make levels`, `make thresholds`, `make sadff-bench`, `make dr2`, and
-`python3 benches/NAME.py` for sampler, lock, decode and overrange.
+`python3 benches/sampler.py curve` (with mismatch, wake and pdown) for the sampler.
 
 ## Requirements
 
