@@ -130,10 +130,27 @@ outside the loop.
 **The UP pump ran out of headroom at 1.08 V and the lock stopped at 1.09T at the slow corner.** Open in the first
 cut; the second cut's pump is rebuilt.
 
-**The second cut holds the replica at 0.961T (ff), 0.984T (tt) and 1.022T (ss) instead of T, and its gain is
-0.37 to 1.16 a cycle (open).** It settles in 44 to 76 ns from every start (benches/lock.py), so the loop works,
-but a static error of that size moves every starved delay by up to 3.9% of T against the 1.5% budget. Its cause
-is not found yet; the phase detector's reset delay and the pump's up/down mismatch are the first suspects.
+**A four-transistor stage with switches four times wider still took 117 ps at 260 uA at ss.** Its pmos starver
+leaves saturation at 1.08 V and -20 C, and wide long pmos starvers made the lock current spread twice over the
+corners because the charge on their drains set the delay. The second cut starves only the fall (8u/1u nmos,
+2 um switches), and ss needs 1.44 times the typical current instead of three.
+
+**Tap-buffer loads on every other fall-starved stage shrank the replica's low pulse by 90 ps a pair until edges
+vanished.** Every replica stage now carries half a tap buffer. The tap and threshold chains still load every other
+stage, so about 0.45 ns of duty distortion is expected there (open).
+
+**The lock stuck at the top of its range with UP leading after slips left old edges in the line.** Launch is held
+until the preset is done, a second slip detector fires when UP is still set half a period after the CLKG edge at
+the top of the range, and the range servo blocks the pump towards either end.
+
+**The second cut holds the replica at 0.961T (ff), 0.984T (tt) and 1.022T (ss) instead of T (open).** Charge
+sharing on the pump's switched nodes, about 40 to 60 fC a pulse, sets the offset. Smaller sources and a shorter
+reset brought it from -4.3, +1.3 and -6.3% to -1.6, +2.2 and -3.9%; switches at the rails made it worse. A
+current-steering pump with a buffered dummy node is the next try. Its gain is 0.37 to 0.64 a cycle against 0.2 to
+0.4, and the typical power of lock and bias is 525 uW against the 0.4 mW that also covers the divider.
+
+**A 50 ps step cap showed 3.7 ps of ripple at tt and a 0.4% wander at ff that were numerical.** The lock bench
+runs at 20 ps, where the ripple is 0.014 ps at tt.
 
 ## Comparator
 
