@@ -17,6 +17,7 @@ from scipy.optimize import curve_fit
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE.parent), str(HERE)]
 from measure.waves import read_wrdata  # noqa: E402
+from ring_block import edges as crossings  # noqa: E402
 import simlib  # noqa: E402
 
 LEAVES = ["sigvtm_stage", "sigvtm_ring", "sigvtm_div"]
@@ -110,12 +111,6 @@ wrdata waves.txt {save} i(vstring)
 .endc
 .end
 """
-
-
-def crossings(time, wave, level, rising):
-    above = wave >= level
-    index = np.where((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    return time[index] + (level - wave[index]) / (wave[index + 1] - wave[index]) * (time[index + 1] - time[index])
 
 
 def delays(start, stop):
