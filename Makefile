@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 export SIGVTM_JOBS = $(JOBS)
 
-.PHONY: test unit signoff demo ring-curve levels thresholds loop-bench sadff-bench dr2 clean
+.PHONY: test unit signoff demo ring-curve levels thresholds lock-bench decode-bench overrange-bench sadff-bench dr2 clean
 
 # the test command that CI runs
 test: unit signoff
@@ -33,8 +33,14 @@ levels:
 thresholds:
 	$(PYTHON) cells/place_levels.py thresholds
 
-loop-bench:
-	$(PYTHON) benches/loop.py build/loop
+lock-bench:
+	for corner in tt_1v20_27 ss_1v08_m20 ff_1v32_105; do $(PYTHON) benches/lock.py --corner $$corner || exit 1; done
+
+decode-bench:
+	$(PYTHON) benches/decode.py
+
+overrange-bench:
+	$(PYTHON) benches/overrange.py
 
 sadff-bench:
 	$(PYTHON) benches/sadff.py build/sadff

@@ -5,10 +5,51 @@ import numpy as np
 from measure.waves import read_wrdata
 import simlib
 
-# the bias that every starved delay takes its current from, as the top instances it
-LOCK_LEAVES = []
-BIAS = "xbias vdd 0 pd nb pb sigvtm_bias"
-RING_LEAVES = ["sigvtm_stage", "sigvtm_pi", "sigvtm_ring", "sigvtm_mux", "sigvtm_div", "sigvtm_bias"] + LOCK_LEAVES
+RING_LEAVES = ["sigvtm_stage", "sigvtm_pi", "sigvtm_ring", "sigvtm_mux", "sigvtm_div", "sigvtm_bias"]
+LOCK_LEAVES = ["sigvtm_stage", "sigvtm_bias", "sigvtm_lock"]
+
+# lock run: PD falls at 2 ns, CLKG starts at 4 ns, VCTL is read over the last cycles
+LOCK_STOP_NS = 140
+LOCK_WINDOW_CYCLES = 8
+
+
+def bias(vctl):
+    """Bias with VCTL held at the lock's value, so block runs start locked and carry no lock ripple."""
+    return f"xbias vdd 0 pd vctl nb pb sigvtm_bias\nvctl vctl 0 {vctl:.6f}"
+
+
+def lock_deck(corner):
+    """Bias and period lock alone, woken from PD, with the ring's and banks' starvers on NB."""
+    t_ns = simlib.T_CLK * 1e9
+    return f"""period lock, locked VCTL
+{simlib.header(corner)}
+{simlib.netlist_text(LOCK_LEAVES, [])}
+vdd vdd 0 {{vdd}}
+vpd pd 0 pwl(0 {{vdd}} 2n {{vdd}} 2.1n 0)
+vclkg clkg 0 pulse(0 {{vdd}} 4n 50p 50p {t_ns / 2 - 0.05:.5f}n {t_ns:.5f}n)
+xbias vdd 0 pd vctl nb pb sigvtm_bias
+xlock vdd 0 pd clkg vctl sigvtm_lock
+xstarve dn nb 0 0 sg13_lv_nmos w=8u l=1u m=42 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+vstarve dn 0 0.6
+cnb nb 0 50f
+.option method=gear reltol=1e-3
+.tran 20p {LOCK_STOP_NS}n 0 20p
+.control
+run
+let window = time ge {LOCK_STOP_NS - LOCK_WINDOW_CYCLES * t_ns:.4f}n
+let vctl_locked = mean(v(vctl) * window) / mean(window)
+print vctl_locked
+let vctl_span = 1000 * (vecmax(v(vctl) * window) - vecmin(v(vctl) * window + 9 * (1 - window)))
+print vctl_span
+.endc
+.end
+"""
+
+
+def locked_vctl(corner, folder):
+    """VCTL of the settled lock at a corner, in volts."""
+    log = simlib.run_deck(folder, lock_deck(corner))
+    return simlib.measured(log, "vctl_locked")
 
 # the comparators' 24 clock inputs and the wire on RCK, and the wire on RING
 LOADS = """
@@ -17,8 +58,8 @@ cring ring 0 10f
 """
 
 
-def deck(corner, vrail, code, stop_ns=160, tmax_ps=50, seed=None):
-    """Deck of the ring running with path `code` selected; writes RING's waveform to ring.txt."""
+def deck(corner, vrail, code, vctl, stop_ns=160, tmax_ps=50, seed=None):
+    """Deck of the ring running with path `code` selected and VCTL held; writes RING's waveform to ring.txt."""
     select = []
     for path in range(25):
         on = "vdd" if path == code else "0"
@@ -37,7 +78,7 @@ vrail rsrc 0 {{vrail}}
 rrail rsrc vrail 10
 vpd pd 0 0
 vrun run 0 pwl(0 0 1n 0 1.05n {{vdd}})
-{BIAS}
+{bias(vctl)}
 xdiv vrail vdiv pd vdd 0 sigvtm_div
 xring ring run vdiv nb pb b0 b2 b4 b6 b8 b10 rck vdd 0 sigvtm_ring
 xbank b0 b2 b4 b6 b8 b10 {phases} nb pb vdd 0 sigvtm_fbank

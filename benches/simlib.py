@@ -16,7 +16,7 @@ OSDI = MODELS.parent / "osdi"
 T_CLK = 1 / 256e6
 
 # leaf cells in dependency order, then the generated banks and the top
-LEAVES = ["sigvtm_stage", "sigvtm_pi", "sigvtm_ring", "sigvtm_mux", "sigvtm_div", "sigvtm_bias",
+LEAVES = ["sigvtm_stage", "sigvtm_pi", "sigvtm_ring", "sigvtm_mux", "sigvtm_div", "sigvtm_bias", "sigvtm_lock",
           "sigvtm_sadff", "sigvtm_loop", "sigvtm_pgate"]
 PARENTS = ["sigvtm_fbank", "sigvtm_tbank", "sigvtm"]
 

@@ -177,7 +177,9 @@ def level_range():
     step = (highest - lowest) / inner
     levels = inner + 1 + 2 * SPARE_CODES
     first = lowest - SPARE_CODES * step
-    # path 0 of the bank the curves were run with
+    # the lock's VCTL at typical, which every bank run holds, then path 0 of the bank the curves were run with
+    vctl = ring_block.locked_vctl(CORNER, HERE.parent / "build" / "place_levels" / "lock")
+    save(vctl_v=vctl)
     reference = float(measure_feedback(HERE.parent / "build" / "place_levels", "reference", None)[0])
     print(f"path 0 of the curves' bank: {reference:.1f} ps of RING-to-A delay, both edges")
     for name, (low, high) in ends.items():
@@ -214,7 +216,7 @@ vrail rsrc 0 {{vrail}}
 rrail rsrc vrail 10
 vpd pd 0 0
 vrun run 0 pwl(0 0 1n 0 1.05n {{vdd}})
-{ring_block.BIAS}
+{ring_block.bias(load()["vctl_v"])}
 xdiv vrail vdiv pd vdd 0 sigvtm_div
 * RING from a clock at T through an inverter like the mux's driver
 vclk csrc 0 pulse(0 {{vdd}} 2n 50p 50p {T_PS / 2 - 50:.2f}p {T_PS:.2f}p)
@@ -278,14 +280,14 @@ def threshold_deck(cells):
     count = len(cells)
     return f"""threshold chain
 {simlib.header(CORNER)}
-{simlib.netlist_text(["sigvtm_stage", "sigvtm_pi", "sigvtm_bias"] + ring_block.LOCK_LEAVES, ["sigvtm_tbank"])}
+{simlib.netlist_text(["sigvtm_stage", "sigvtm_pi", "sigvtm_bias"], ["sigvtm_tbank"])}
 vdd vdd 0 {{vdd}}
 vpd pd 0 0
 vclk clk0 0 pulse(0 {{vdd}} 1n 50p 50p {T_PS / 2 - 50:.2f}p {T_PS:.2f}p)
 rclk clk0 clk1 50
 xdrv ring clk1 vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xdrn ring clk1 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-{ring_block.BIAS}
+{ring_block.bias(load()["vctl_v"])}
 xbank ring {" ".join(f"d{n}" for n in range(1, count + 1))} {" ".join(f"db{n}" for n in range(1, count + 1))} nb pb vdd 0 sigvtm_tbank
 {chr(10).join(f"cd{n} db{n} 0 4f" for n in range(1, count + 1))}
 .option method=gear reltol=1e-3

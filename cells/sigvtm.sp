@@ -4,7 +4,8 @@
 
 * power, rail and bias; the bias sits on VDDC so that PB is referred to the pmos starvers' own supply
 xpg VDD VDDC PD VSS sigvtm_pgate
-xbias VDDC VSS PD NB PB sigvtm_bias
+xbias VDDC VSS PD VCTL NB PB sigvtm_bias
+xlock VDDC VSS PD CLKG VCTL sigvtm_lock
 xdiv VRAIL VDIV PD VDD VSS sigvtm_div
 
 * ring, feedback interpolators and mux
@@ -43,7 +44,7 @@ xcmp23 D23 DB23 RCK WB2 Q1 VDDC VSS sigvtm_sadff
 xcmp24 D24 DB24 RCK WB1 Q0 VDDC VSS sigvtm_sadff
 
 * loop logic
-xloop VDD VDDC VSS CLK PD CLKG RUN RUNB RCK Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 WB1 WB2 WB3 WB4 WB5 WB6 WB7 WB8 WB9 WB10 WB11 WB12 WB13 WB14 WB15 WB16 WB17 WB18 WB19 WB20 WB21 WB22 WB23 WB24 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SEL19 SEL20 SEL21 SEL22 SEL23 SEL24 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 SELB16 SELB17 SELB18 SELB19 SELB20 SELB21 SELB22 SELB23 SELB24 OVR OVRHI sigvtm_loop
+xloop VDD VDDC VSS CLK PD CLKG RUN RUNB RCK DB12 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 WB1 WB2 WB3 WB4 WB5 WB6 WB7 WB8 WB9 WB10 WB11 WB12 WB13 WB14 WB15 WB16 WB17 WB18 WB19 WB20 WB21 WB22 WB23 WB24 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SEL19 SEL20 SEL21 SEL22 SEL23 SEL24 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 SELB16 SELB17 SELB18 SELB19 SELB20 SELB21 SELB22 SELB23 SELB24 OVR OVRHI sigvtm_loop
 
 * estimated wire loads
 cw_ring RING VSS 10f
