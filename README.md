@@ -7,7 +7,8 @@ closes through a bank of 25 phase interpolators and a transmission-gate mux, so 
 delay the ring gets in the next. The interpolator weights are non-uniform: each level is placed where the ring's
 hyperbolic period-against-rail curve crosses an evenly spaced rail voltage, so the mean code is linear in the rail
 without calibration. A second interpolator bank with the same weighting gives the 24 thresholds. Every other
-starved delay is to be held at a fixed fraction of the clock period by a period lock.
+starved delay is held at a fixed fraction of the clock period by a period lock, whose second cut still leaves a
+static error of a few percent (signoff/pending).
 
 ```
  VRAIL ─[hv pfet, level-shifted gate]─ rppd string ─► VDIV (sampler diode, mirror shared by S1 and S4)
@@ -34,11 +35,11 @@ or the model. A row without a figure is open and listed, with its reason, in sig
 
 | Row | Limit | tt_1v20_27 | ss_1v08_m20 | ff_1v32_105 | Source and run |
 |---|---|---|---|---|---|
-| bias_startup | at most 200 ns | 105.6 ns | 141.8 ns | 84.4 ns | schematic, CI's `signoff run`, bench startup (beta-multiplier bias, before the period lock) |
-| inl_typ | at most 0.2% FS | open | | | dc_nine is not in CI: the modulator does not convert yet |
-| monotonic_corners, inl_corners, gain_corners | | open | open | open | dc_five is not built (period lock first) |
+| bias_startup | at most 200 ns | 78.3 ns | 80.2 ns | 80.4 ns | schematic, CI's `signoff run` on commit c5ccc6d, bench startup (bias and period lock) |
+| inl_typ | at most 0.2% FS | open | | | dc_nine is not in CI: the banks are not placed for the fall-starved stage yet, and the macro runs at about 9 CPU-seconds a simulated ns (doc/ci.md) |
+| monotonic_corners, inl_corners, gain_corners | | open | open | open | dc_five is not built; the ring drifts +18.7% and -9.8% of T at ss and ff (doc/ring_curve.md) |
 | wakeup, power_typ | | open | open | open | need the converting modulator |
-| pd_current | at most 1 uA | | | 0.200 uA | schematic, `signoff sim signoff/sigvtm.toml pdown --corner ff_1v32_105 --at vrail=1.44` (VDD 187.5 nA, VRAIL 12.4 nA) |
+| pd_current | at most 1 uA | | | 0.201 uA | schematic, CI's `signoff run` on commit c5ccc6d, bench pdown at VRAIL 1.44 V (VDD 188.7 nA, VRAIL 12.4 nA) |
 | mismatch rows | | | open | | not built |
 | model and logic rows | | open | open | open | model and digital block not built |
 
@@ -55,7 +56,8 @@ the rows name. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPE
 is listed in signoff/pending with its reason, and CI prints that list at the end.
 
 The block benches behind the design are make targets or plain commands, and their results are recorded in doc/:
-`make ring-curve`, `make levels`, `make thresholds`, `make sadff-bench`, `make dr2`, and
+`make ring-curve`, `make levels`, `make thresholds`, `make lock-bench`, `make decode-bench`,
+`make overrange-bench`, `make sadff-bench`, `make dr2`, and
 `python3 benches/sampler.py curve` (with mismatch, wake and pdown) for the sampler.
 
 ## Requirements

@@ -2,14 +2,22 @@
 
 CI runs `.ci/run` on a clean clone: it makes a venv with the pinned packages, then `make test` runs the unit tests,
 `signoff run signoff/sigvtm.toml` and prints signoff/pending. The figures below come from one such run on a clean
-clone of the commit that added the pdown bench (8 cores, two ngspice runs at a time).
+clone of commit c5ccc6d, the first with the period lock in the netlist (8 cores, while other simulations shared
+the machine).
 
-| Part | Wall time | CPU time |
-|---|---|---|
-| Whole `.ci/run`, venv and package install included | 5 min 23 s | 6 min 16 s |
-| `make test` | 285 s | |
-| startup, three corners (beta-multiplier bias alone) | part of the 271 s of the spec check | |
-| pdown, ff_1v32_105 at VRAIL 1.44 V (whole macro, 80 ns) | part of the same 271 s | 4.3 min in a separate run of the same bench |
+| Part | Wall time |
+|---|---|
+| `make test` (unit tests, signoff, pending list) | 1626 s |
+| spec check: startup at three corners (bias and lock, 1.5 us each) and pdown at ff_1v32_105 (whole macro, 80 ns) | 1616 s |
 
-The whole modulator does not convert yet, so neither its simulation rate nor a step chosen by halving has been
-measured on the landed netlist.
+signoff ran two corners at a time, so the three startup runs, each over 21 CPU-minutes, took two rounds.
+
+## Simulation rate of the whole macro
+
+A 30 ns run of the whole macro at tt_1v20_27 (VRAIL 1.2 V, PD low from the operating point, the deck of
+benches/dc_points.py) took 268 CPU-seconds with the 20 ps step cap and only the pins saved, 337 s with every node
+saved, and 211 s with a 40 ps cap. Nearly all of it is device evaluation: the netlist holds about 2100 PSP
+transistors, and each Newton iteration took about 36 ms to load. At about 9 CPU-seconds a simulated nanosecond,
+dc_nine (nine points of 153 cycles) would take about 800 CPU-minutes, four times what CI can spend on its
+transistor runs, so it is not in CI yet. A step chosen by halving has not been measured on the converting macro,
+because the macro does not convert yet.
