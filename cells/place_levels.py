@@ -157,24 +157,39 @@ def equivalent(volts, typical, periods, v):
     return float(np.interp(-wanted, -typical, volts))
 
 
-def level_range():
-    """Typical-equivalent voltages of full scale at every corner, widened by the drift and two codes."""
+def level_range(corners=None, count=None, drift_pct=DRIFT_PCT):
+    """Typical-equivalent voltages of full scale at every corner, widened by the drift and two codes.
+
+    corners limits the curves that set the range; count fixes the number of levels, and the step then
+    follows from the range instead of from the codes wanted over full scale.
+    """
     volts, curves = read_curves()
     typical = curves[CORNER]
+    if corners:
+        unknown = set(corners) - set(curves)
+        if unknown:
+            raise PlacementError(f"no ring curve for {', '.join(sorted(unknown))}")
+        curves = {name: curves[name] for name in corners}
     ends = {name: (equivalent(volts, typical, curve, LOW), equivalent(volts, typical, curve, HIGH))
             for name, curve in curves.items()}
     lowest = min(low for low, _ in ends.values())
     highest = max(high for _, high in ends.values())
 
     # the drift moves a period by up to DRIFT_PCT of T, which the typical slope turns into volts
-    drift_ps = DRIFT_PCT / 100 * T_PS
+    drift_ps = drift_pct / 100 * T_PS
     lowest = float(np.interp(-(np.interp(lowest, volts, typical) + drift_ps), -typical, volts))
     highest = float(np.interp(-(np.interp(highest, volts, typical) - drift_ps), -typical, volts))
 
     # step from the codes needed over full scale, then two spare codes each end
-    step = (HIGH - LOW) / CODES_OVER_FULL_SCALE
-    inner = int(np.ceil((highest - lowest) / step))
-    step = (highest - lowest) / inner
+    if count:
+        inner = count - 1 - 2 * SPARE_CODES
+        step = (highest - lowest) / inner
+        if (HIGH - LOW) / step < CODES_OVER_FULL_SCALE:
+            raise PlacementError(f"{count} levels give only {(HIGH - LOW) / step:.1f} codes over full scale")
+    else:
+        step = (HIGH - LOW) / CODES_OVER_FULL_SCALE
+        inner = int(np.ceil((highest - lowest) / step))
+        step = (highest - lowest) / inner
     levels = inner + 1 + 2 * SPARE_CODES
     first = lowest - SPARE_CODES * step
     # the lock's VCTL at typical, which every bank run holds, then path 0 of the bank the curves were run with
@@ -186,7 +201,8 @@ def level_range():
         print(f"{name}: full scale is {low:.4f} to {high:.4f} V typical-equivalent")
     print(f"level range {first:.4f} to {first + (levels - 1) * step:.4f} V, {levels} levels, "
           f"{step * 1000:.1f} mV a code, {(HIGH - LOW) / step:.1f} codes over full scale at typical")
-    save(range_first_v=first, range_step_v=step, levels=levels, curve_reference_ps=reference, corner_ends=[list(ends[n]) for n in curves],
+    save(range_first_v=first, range_step_v=step, levels=levels, range_drift_pct=drift_pct, curve_reference_ps=reference,
+         corner_ends=[list(ends[n]) for n in curves],
          corner_names=list(curves))
     return first, step, levels
 
@@ -477,18 +493,25 @@ def main():
     parser.add_argument("step", choices=["range", "feedback", "thresholds", "predict"])
     parser.add_argument("--work", default="build/place_levels")
     parser.add_argument("--rounds", type=int, default=6)
+    parser.add_argument("--corners", help="range step: the corners whose curves set the range (default all)")
+    parser.add_argument("--levels", type=int, help="range step: a fixed number of levels")
+    parser.add_argument("--drift", type=float, default=DRIFT_PCT, help="range step: drift margin, %% of T")
     args = parser.parse_args()
     work = pathlib.Path(args.work).resolve()
+    # Every bank run writes its cells into the bank, so a failed placement puts the banks back as they were.
+    banks = {path: path.read_text() for path in (HERE / "sigvtm_fbank.sp", HERE / "sigvtm_tbank.sp")}
     try:
         if args.step == "range":
-            level_range()
+            level_range(args.corners.split(",") if args.corners else None, args.levels, args.drift)
         elif args.step == "feedback":
             feedback(work, args.rounds)
         elif args.step == "thresholds":
             thresholds(work, args.rounds)
         else:
             predict()
-    except PlacementError as error:
+    except (PlacementError, simlib.SimError) as error:
+        for path, text in banks.items():
+            path.write_text(text)
         sys.exit(f"place_levels: {error}")
 
 
