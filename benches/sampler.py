@@ -20,7 +20,7 @@ from measure.waves import read_wrdata  # noqa: E402
 from ring_block import edges as crossings  # noqa: E402
 import simlib  # noqa: E402
 
-LEAVES = ["sigvtm_stage", "sigvtm_ring", "sigvtm_div"]
+LEAVES = ["sigvtm_stage", "sigvtm_ring", "sigvtm_div", "sigvtm_mux"]
 CORNERS = ["tt_1v20_27", "ss_1v08_m20", "ff_1v32_105"]
 VOLTS = np.round(np.sort(np.concatenate([np.linspace(0.90, 1.50, 11), [0.93, 1.47]])), 4)
 FULL_SCALE = (0.96, 1.44)
@@ -52,9 +52,11 @@ def references(off_at=None):
 
 
 def inverter(name, source, out):
-    """The mux's RING driver, which gives the sampler its real input edge."""
-    return (f"x{name}n {out} {source} 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u\n"
-            f"x{name}p {out} {source} vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u")
+    """The mux's RING driver, which gives the sampler its real input edge: the selected group's tri-state,
+    and the drains of the four deselected ones."""
+    lines = [f"x{name} {source} vdd 0 {out} vdd 0 mux_tristate"]
+    lines += [f"x{name}off{k} vdd 0 vdd {out} vdd 0 mux_tristate" for k in range(4)]
+    return "\n".join(lines)
 
 
 def deck(corner, vrail, seed=None, stop=None, step=10e-12, pd="vpd pd 0 0", run="vrun run 0 {vdd}",

@@ -12,6 +12,15 @@ xs5 N4 N5 NB PB VDD VSS sigvtm_stage
 xs6 N5 N6 NB PB VDD VSS sigvtm_stage
 xs7 N6 N7 NB PB VDD VSS sigvtm_stage
 
+* Half a tap buffer on N2, N5 and N6, as on every replica stage, with the outputs left open as there.
+* N3 already carries S4 and N7 the tap buffer B0.
+xl2p l2 N2 VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xl2n l2 N2 VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xl5p l5 N5 VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xl5n l5 N5 VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xl6p l6 N6 VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xl6n l6 N6 VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
 * tap chain
 xt1 N7 T1 NB PB VDD VSS sigvtm_stage
 xt2 T1 T2 NB PB VDD VSS sigvtm_stage

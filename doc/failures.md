@@ -78,6 +78,39 @@ enable and a NAND output the fixed part of RING to N1 moves +67 ps (ss) and -25 
 1.29% and 0.49% of full scale of bend. The sampler delay's mismatch is 4.8 ps sigma at ss (8 seeds) against
 3.7 ps, set by the detector and the handover, not the mirror.
 
+## Ring tracking to the lock
+
+**With the lock's VCTL held, the ring period at 1.2 V moved +18.7% (ss) and -9.8% (ff) of T against typical.**
+The budget outside the sampler is 1.5%. The old mux (25 gates on one node and an inverter) moved +394 and
+-191 ps, and the ring stages moved with the unstarved edges that drive them (doc/ring_curve.md). First attempt,
+below: a tree mux and replica loads on the ring stages. The drift outside the sampler is still +9.4% and -3.9%
+for path 0 and +13.4% and -6.4% for path 24 (open, ring_drift).
+
+**Half a tap buffer on S2, S5 and S6 took only 19 ps off the slow-corner drift.** S2 and S5 take their inputs
+from the sampler's NAND outputs, which are unstarved, so their delay follows those edges (+49 and +34 ps at ss)
+whatever their load. The loads stay because they make these stages the replica's cell. They add 259 ps to the
+typical period.
+
+**The interpolator path only looked locked because of the lock's static error.** With VCTL set so that the
+replica has its typical delay, B0 to A0 moved -93 ps at ss and +41 ps at ff. Its core is starved on both edges
+at a quarter of the stage current, so it follows 1/I more closely than the replica stage, whose rise is
+unstarved.
+
+**Two tri-state levels and the RING inverter took 649 ps against the old mux's 555 ps (tt, both edges).** Every
+level sees the slow edge of the interpolator buffer and drives five drains through a two-device stack. The mux
+is now a transmission gate onto one of five group nodes and one tri-state a group as the RING driver: 494 ps,
+moving +253 and -148 ps.
+
+**Every unstarved gate level in the loop moves about +55 ps at ss and -27 ps at ff.** An inverter chain with
+8 fF loads moved +61% and -29% at L = 0.13 um. At 0.2 and 0.3 um the percentage falls, but the picoseconds
+stay at +57 to +63 ps a stage. Four such levels remain in the loop (B0, the interpolator's buffer, the path
+gate and the RING driver), about 920 ps at tt, so the next attempt puts a copy of that path into the replica
+line or starves those levels.
+
+**The new RING driver moved 27 ps of drift into the sampler segment.** RING to N1 grew by 24, 50 and 13 ps
+(tt, ss, ff) because RING carries five drains driven through a stack. benches/sampler.py now models that
+driver; its recorded figures predate it.
+
 ## Loop timing and logic
 
 **A ring-clocked 24-bit register with its decode needed 700 devices and missed the slow corner by 1.7 ns.** A
@@ -161,6 +194,60 @@ current-steering pump with a buffered dummy node is the next try. Its gain is 0.
 
 **A 50 ps step cap showed 3.7 ps of ripple at tt and a 0.4% wander at ff that were numerical.** The lock bench
 runs at 20 ps, where the ripple is 0.014 ps at tt.
+
+## Interpolators
+
+**Every interpolator weight above one half gave about the late tap's delay.** Two starved inverters on one
+node pull against each other between the taps' edges, and a late branch stronger than the early one held Y at
+the rail until IB arrived. With 2 um switches that never clipped, the delay (both edges) rose 240 ps from
+w = 0.08 to 0.5 and then stayed within 20 ps up to 0.92, so a span-1 cell reached about half its interval.
+The late branch is now a starved C-element on IA and IB, which cannot drive Y until both taps have switched,
+and the delay rises over the whole weight range.
+
+**The delay dipped by about 50 ps at w = 0.22 and 0.78.** widths() stretched the starvers' length by up to 20%
+to hit small ratios, but at a fixed W/L the nmos starver's current rises about 0.45% for every 1% of length in
+this kit, and at those two weights all four starvers took 1.125 um. Starvers keep L = 1 um now, the two
+branches of a device add up to its total, and the span-1 bounds stop where the nmos starver reaches 0.15 um.
+
+**The first cell of every phase run read about 120 ps an edge late.** phase_deck selected mux path 0, so A0
+drove the whole mux node while every other output drove one gate that was off. The sweep tables got a false
+point at the start of each batch, and the curve's reference was taken selected while codes 1 to 24 were not,
+so those codes were placed for a period about 200 ps longer than code 0's. No path is selected now.
+
+**Sweep tables jumped by up to 110 ps between neighbouring weights.** A tap is later by 4 to 8 ps an edge for
+each interpolator on it, and sweep() filled its runs shape after shape, so one shape's points came from runs
+in which its taps drove 4 or 14 inputs. Every run now holds two cells of each shape, at weights that add up to
+one, and the same filler cells. Tap buffers of 8/4 um were tried and dropped: their input slowed the chain's
+starved interval from 240 to 380 ps, and the tap still moved 2.5 to 6 ps a cell.
+
+**Placement stalled at 80 ps.** The finished bank crowds its cells onto two or three taps, so it read up to
+105 ps away from the sweep, and false position inside a bracket taken from the sweep's table could not leave
+that bracket. place() now shifts each cell's table by its measured offset every round, and went from 105 ps to
+1.0 ps worst in six rounds.
+
+**Threshold D had not returned to ground when the next edge came.** With 10 fF on D and 2 um of nmos starver,
+D fell for about 1.5 ns, and at the last taps the falling CLKG edge arrives several hundred ps later than the
+rising one. D still sat at 0.2 to 0.3 V, the residue differed from cell to cell, and the last two span-1
+shapes left gaps of 15 to 17 ps. The threshold cells now take 6 um of nmos starver, since only D's rise is
+compared, and D is within 16 mV of ground at every rise.
+
+**PB sags 94 mV while the threshold cells ramp (open).** PB carries only the interpolators' starver gates and
+a diode fed by half a stage current, and each starver's channel charge changes as its switch closes. In the
+threshold bench the later thresholds came up to 124 ps early against a PB held by an ideal 10 pF. The sag
+repeats within one bank, but both banks share PB in the macro, so the feedback cells' edges will move the
+thresholds with the ring's phase to CLKG. About 10 pF from PB to VDD, or a PB diode for each bank, is proposed
+for sigvtm_bias.sp.
+
+**Span-2 cells step about 1 ps on the width grid (open).** Between w = 0.3 and 0.45 a span-2 cell's delay
+runs up to 1700 ps per unit weight, and the 5 nm grid moves the weight by 0.06%, so the 0.3 ps tolerance is
+out of reach there. Preferring span-1 shapes in first_guess made a model of the tap loading oscillate, and
+was not kept.
+
+**On the new cells the feedback placement oscillated and stopped with code 1 before code 0.** Placed over the
+typical range (25 levels, 24 mV a code), the worst error went 90, 35, 28, 49, 29 and 49 ps over six rounds
+(build/place_levels, tt), and the last bank was not monotonic, so place_levels.py put the banks back. The
+per-cell offset step moves every cell by its whole measured offset while the cells on a shared tap move each
+other. The committed banks are still the ones placed for the old stage and interpolator (open, banks_stale).
 
 ## Comparator
 
