@@ -35,11 +35,11 @@ or the model. A row without a figure is open and listed, with its reason, in sig
 
 | Row | Limit | tt_1v20_27 | ss_1v08_m20 | ff_1v32_105 | Source and run |
 |---|---|---|---|---|---|
-| bias_startup | at most 200 ns | 78.3 ns | 80.2 ns | 80.4 ns | schematic, CI's `signoff run` on commit c5ccc6d, bench startup (bias and period lock) |
-| inl_typ | at most 0.2% FS | open | | | dc_nine is not in CI: the banks are not placed for the fall-starved stage yet, and the macro runs at about 9 CPU-seconds a simulated ns (doc/ci.md) |
+| bias_startup | at most 200 ns | 78.3 ns | 80.2 ns | 80.4 ns | schematic, CI's `signoff run` on commits c5ccc6d and 6bbde69, bench startup (bias and period lock) |
+| inl_typ | at most 0.2% FS | open | | | dc_nine is not in CI: the banks are not placed for the present interpolator yet, and the macro runs at about 9 CPU-seconds a simulated ns (doc/ci.md) |
 | monotonic_corners, inl_corners, gain_corners | | open | open | open | dc_five is not built; the ring drifts +18.7% and -9.8% of T at ss and ff (doc/ring_curve.md) |
 | wakeup, power_typ | | open | open | open | need the converting modulator |
-| pd_current | at most 1 uA | | | 0.201 uA | schematic, CI's `signoff run` on commit c5ccc6d, bench pdown at VRAIL 1.44 V (VDD 188.7 nA, VRAIL 12.4 nA) |
+| pd_current | at most 1 uA | | | 0.201 uA | schematic, CI's `signoff run` on commit 6bbde69, bench pdown at VRAIL 1.44 V (VDD 188.7 nA, VRAIL 12.4 nA) |
 | mismatch rows | | | open | | not built |
 | model and logic rows | | open | open | open | model and digital block not built |
 

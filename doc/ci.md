@@ -10,7 +10,9 @@ the machine).
 | `make test` (unit tests, signoff, pending list) | 1626 s |
 | spec check: startup at three corners (bias and lock, 1.5 us each) and pdown at ff_1v32_105 (whole macro, 80 ns) | 1616 s |
 
-signoff ran two corners at a time, so the three startup runs, each over 21 CPU-minutes, took two rounds.
+signoff ran two corners at a time, so the three startup runs, each over 21 CPU-minutes, took two rounds. The next
+CI run, on a clean clone of commit 6bbde69 (the C-element interpolator and the tree mux), took 1704 s for
+`make test` and 1690 s for the spec check, with the same startup and pdown figures.
 
 ## Simulation rate of the whole macro
 

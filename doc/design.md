@@ -19,16 +19,19 @@ delay chosen by the last code: path n of the mux carries an interpolator between
 edges of RING pass it, so path n adds twice its phase a_n to the period. In lock the mean of the added delay
 equals T - P(VRAIL), where T is the 3906 ps clock period.
 
-We place a_n so that code n balances the loop exactly at VRAIL = 0.96 + (n - 4) * 0.03 V for codes 4 to 20. The
-mean code then interpolates linearly between those voltages, and the hyperbola's curvature only shows between
-them. Codes 0 to 3 and 21 to 24 are margin on stepped-up spacing (100, 90, 80, 70 ps of period below code 4 and
-40, 70, 100, 130 ps above code 20).
+We place a_n so that code n balances the loop exactly at one voltage of an evenly spaced set along the typical
+ring curve, with no stepped margin: cells/place_levels.py takes the range that full scale needs at every corner
+(as typical-equivalent voltages), widens it by the drift that the lock leaves and by two spare codes each end,
+and places the levels on the hyperbola across all of it. The mean code then interpolates linearly between those
+voltages, and the hyperbola's curvature only shows between them. While the ring still drifts over the corners
+(doc/ring_curve.md), the range is taken from the typical curve alone. The range step then gives 25 levels from
+0.912 to 1.488 V, 24 mV a code, 20 codes over full scale. The banks for the C-element interpolator are not placed
+yet (signoff/pending, banks_stale).
 
 The phase error is read by 24 sense-amplifier flip-flops. They are clocked by RCK, a buffered late tap of the
 ring, and sample 24 threshold phases of the gated clock CLKG. A comparator's output is 1 when CLK's edge reached
 its threshold before RCK, and the code is the number of thresholds not yet reached. The threshold spacing of each
-code is its period change divided by g = 1.25 over full scale (1.5 in the margins), which keeps the loop's
-quantizer gain well under 2.
+code is its period change divided by g = 1.25, which keeps the loop's quantizer gain well under 2.
 
 Because RCK follows the latest feedback phase of the RING-high pass, the comparators change the selection right
 after every phase has finished its edge and long before the next pass reaches the mux. So the RING-low pass of a
