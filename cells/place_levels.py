@@ -417,7 +417,10 @@ def place(measure, work, goal, taps, tolerance, label, rounds):
                 shifted = {shape: (w, d + float(np.mean(shared.get(shape, [offset]))))
                            for shape, (w, d) in tables.items()}
                 moved.append(first_guess(shifted, [wanted])[0])
-        cells = moved
+        # Cells on a shared tap move each other, and the whole step overshot (worst 28, 49, 29, 49 ps in turn), so a
+        # cell that keeps its shape goes half way.
+        cells = [(first, span, (weight + old[2]) / 2 if (first, span) == old[:2] else weight)
+                 for (first, span, weight), old in zip(moved, cells)]
     order = np.diff(got)
     if not np.all(order > 0):
         code = int(np.argmin(order > 0)) + 1

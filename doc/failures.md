@@ -249,6 +249,11 @@ typical range (25 levels, 24 mV a code), the worst error went 90, 35, 28, 49, 29
 per-cell offset step moves every cell by its whole measured offset while the cells on a shared tap move each
 other. The committed banks are still the ones placed for the old stage and interpolator (open, banks_stale).
 
+**A half step per round brought the rms error down but not the worst code.** With each cell that keeps its shape
+moving half way, the worst error went 90, 64, 43, 30, 27, 29, 32 and 30 ps over eight rounds while the rms fell
+from 46 to 8 ps (build/place_levels_damped, tt), and the last bank had code 10 before code 9, so it was put back
+too (open, banks_stale). The worst codes sit on taps whose load changes whenever a neighbour changes shape.
+
 ## Comparator
 
 **At the slow corner the latch had 80 ps of dead time and -130 ps of offset.** The minimum-length input pair and
