@@ -36,8 +36,8 @@ the fix (or the reason for none) and the test or run that covers it. A row whose
    * - DR3
      - Q settles 0.1 to 0.6 ns after CLK and a digital capture on the rising edge splits the word over two cycles.
      - serious
-     - The word is captured on CLK's falling edge. With AR1, Q settles after RCK, which comes 0.2 to 1.2 ns after
-       CLK in lock, so the falling edge still has the margin; the digital block is not built yet.
+     - The edge on which Q is captured is not chosen yet (signoff/pending, capture_edge), and the digital block
+       is not built yet.
      - Every modulator bench reads the pins on CLK's falling edge and fails on an undecided pin.
    * - DR4
      - 17 levels cannot hold full scale, margins, drift and averaging.

@@ -8,7 +8,8 @@ delay the ring gets in the next. The interpolator weights are non-uniform: each 
 hyperbolic period-against-rail curve crosses an evenly spaced rail voltage, so the mean code is linear in the rail
 without calibration. A second interpolator bank with the same weighting gives the 24 thresholds. Every other
 starved delay is held at a fixed fraction of the clock period by a period lock, whose second cut still leaves a
-static error of a few percent (signoff/pending).
+static error of a few percent (signoff/pending). The committed interpolator banks are stale, so the modulator
+does not convert yet (signoff/pending, banks_stale).
 
 ```
  VRAIL ─[hv pfet, level-shifted gate]─ rppd string ─► VDIV (sampler diode, mirror shared by S1 and S4)
@@ -36,8 +37,8 @@ or the model. A row without a figure is open and listed, with its reason, in sig
 | Row | Limit | tt_1v20_27 | ss_1v08_m20 | ff_1v32_105 | Source and run |
 |---|---|---|---|---|---|
 | bias_startup | at most 200 ns | 78.3 ns | 80.2 ns | 80.4 ns | schematic, CI's `signoff run` on commits c5ccc6d and 6bbde69, bench startup (bias and period lock) |
-| inl_typ | at most 0.2% FS | open | | | dc_nine is not in CI: the banks are not placed for the present interpolator yet, and the macro runs at about 9 CPU-seconds a simulated ns (doc/ci.md) |
-| monotonic_corners, inl_corners, gain_corners | | open | open | open | dc_five is not built; the ring drifts +18.7% and -9.8% of T at ss and ff (doc/ring_curve.md) |
+| inl_typ | at most 0.2% FS | fails | | | fails: the modulator does not convert with the committed banks (banks_stale); dc_nine is not in CI, since the macro runs at about 9 CPU-seconds a simulated ns (doc/ci.md) |
+| monotonic_corners, inl_corners, gain_corners | | inl_corners fails | not run | not run | inl_corners fails at typical for the same reason; the other rows and corners are not run (dc_five is not built, and the ring drifts +18.7% and -9.8% of T at ss and ff, doc/ring_curve.md) |
 | wakeup, power_typ | | open | open | open | need the converting modulator |
 | pd_current | at most 1 uA | | | 0.201 uA | schematic, CI's `signoff run` on commit 6bbde69, bench pdown at VRAIL 1.44 V (VDD 188.7 nA, VRAIL 12.4 nA) |
 | mismatch rows | | | open | | not built |
@@ -48,7 +49,7 @@ or the model. A row without a figure is open and listed, with its reason, in sig
 | Command | What it does |
 |---|---|
 | `make test` | The test command: the measurement code's unit tests (`pytest`), then `signoff run signoff/sigvtm.toml`, then the pending list. |
-| `make demo` | Converts a 1.2 V DC input and a slow ramp across full scale at typical, prints the codes and writes doc/demo.png. |
+| `make demo` | Runs a 1.2 V DC input and a slow ramp across full scale at typical, prints the codes and writes doc/demo.png. |
 
 `signoff` is a tool the project needs. It is installed on the machine (`signoff help`) and judges every row of the
 specification's locked limits (signoff/sigvtm.limits.toml, a copy of the lock that is never edited) at the corners

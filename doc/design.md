@@ -65,8 +65,7 @@ cycle uses the new code and its RING-high pass the one before (alpha = 0.5), wha
 | OVR, OVRHI | out | the rail is outside what the loop can follow; OVRHI says the top end is held |
 
 The code of a cycle is 24 when OVRHI is high, 0 when only OVR is high, and otherwise the number of leading ones
-of Q. Q settles after RCK, which comes 0.3 to 1.3 ns after CLK rises in lock, so the word is captured on CLK's
-falling edge.
+of Q. The edge on which Q is captured is not chosen yet (signoff/pending, capture_edge).
 
 ## Power-down and wake-up
 
@@ -104,7 +103,8 @@ path takes Wk and W(k+1) directly and a prefix of the bits below, so a one-code 
 Overrange is found by counting RCK edges between rising edges of CLKD, the complement of threshold 12, which lies
 between two in-range RCK windows. An empty interval holds code 0 with OVR; two or more edges hold code 24 with OVR
 and OVRHI. The hold is released only by a thermometer word of code 1 or 2 (low hold) or 22 or 23 (high hold), so a
-collapsed rail reads as code 0 with OVR.
+collapsed rail reads as code 0 with OVR in the loop cell's bench; the macro does not show it yet
+(signoff/pending, overrange_edge_count).
 
 ## Departures from the plan
 
