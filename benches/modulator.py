@@ -66,20 +66,21 @@ wrdata pins.txt v(clk) {" ".join(f"v({name})" for name in PINS)} i(vsup) i(vrail
 
 
 def read_codes(folder, vdd, start_ns, cycles):
-    """Codes captured on CLK's falling edge for `cycles` cycles from start_ns, and the run's waveforms.
+    """Codes captured on CLK's rising edge for `cycles` cycles from start_ns, and the run's waveforms.
 
-    A pin that is not at a clean level at its capture instant raises, as the capture flop would be
-    metastable.
+    Q changes 1.6 to 2.1 ns after CLK rises at typical, across CLK's falling edge, so the word is taken at
+    the next rising edge. A pin that is not at a clean level at its capture instant raises, as the capture
+    flop would be metastable.
     """
     time, values = read_wrdata(pathlib.Path(folder) / "pins.txt", len(PINS) + 3, min_rows=100)
     clk = values[:, 0]
     above = clk >= vdd / 2
-    index = np.where(above[:-1] & ~above[1:])[0]
-    falls = time[index] + (vdd / 2 - clk[index]) / (clk[index + 1] - clk[index]) * (time[index + 1] - time[index])
-    falls = falls[falls >= start_ns * 1e-9][:cycles]
-    if len(falls) < cycles:
-        raise simlib.SimError(f"{folder}: only {len(falls)} of {cycles} cycles were simulated")
-    levels = sample_levels(time, values[:, 1:1 + len(PINS)], vdd, falls)
+    index = np.where(~above[:-1] & above[1:])[0]
+    rises = time[index] + (vdd / 2 - clk[index]) / (clk[index + 1] - clk[index]) * (time[index + 1] - time[index])
+    rises = rises[rises >= start_ns * 1e-9][:cycles]
+    if len(rises) < cycles:
+        raise simlib.SimError(f"{folder}: only {len(rises)} of {cycles} cycles were simulated")
+    levels = sample_levels(time, values[:, 1:1 + len(PINS)], vdd, rises)
     codes = words_to_codes(levels[:, :24], levels[:, 24], levels[:, 25])
     return codes, time, values
 

@@ -51,11 +51,16 @@ def test_ring_period_needs_a_running_ring(tmp_path):
 
 
 def pins_file(path, codes, flags=None, vdd=1.2, late=None):
-    """A pins.txt as the modulator deck writes it: clk, q0..q23, ovr, ovrhi, then the two supply currents."""
+    """A pins.txt as the modulator deck writes it: clk, q0..q23, ovr, ovrhi, then the two supply currents.
+
+    CLK rises at 0.1 ns and every period after, and the word of cycle n appears 2.5 ns after its rising edge,
+    past CLK's fall, so the rising edge that ends cycle n captures code n and a capture on the falling edge
+    would read every word a cycle late.
+    """
     period = 1 / 256e6
     time = np.linspace(0, (len(codes) + 1) * period, (len(codes) + 1) * 400 + 1)
     clk = square(time, period, period / 2, delay=0.1e-9, vdd=vdd)
-    cycle = np.clip(np.floor((time - 0.1e-9) / period).astype(int), 0, len(codes) - 1)
+    cycle = np.clip(np.floor((time - 2.6e-9) / period).astype(int), 0, len(codes) - 1)
     columns = [clk]
     for bit in range(24):
         level = vdd * (np.array(codes)[cycle] > bit)
@@ -71,26 +76,26 @@ def pins_file(path, codes, flags=None, vdd=1.2, late=None):
 def test_codes_from_pins(tmp_path):
     codes = [12, 13, 12, 11, 0, 24, 5]
     pins_file(tmp_path, codes)
-    read, _, _ = modulator.read_codes(tmp_path, 1.2, 0, len(codes))
+    read, _, _ = modulator.read_codes(tmp_path, 1.2, 1, len(codes))
     assert read.tolist() == codes
 
 
 def test_codes_follow_the_overrange_flags(tmp_path):
     pins_file(tmp_path, [7, 7, 7], flags=([0, 1, 1], [0, 0, 1]))
-    read, _, _ = modulator.read_codes(tmp_path, 1.2, 0, 3)
+    read, _, _ = modulator.read_codes(tmp_path, 1.2, 1, 3)
     assert read.tolist() == [7, 0, 24]
 
 
 def test_codes_refuse_an_undecided_pin(tmp_path):
     pins_file(tmp_path, [3, 9, 3], late=(5, 1))
     with pytest.raises(LogicLevelError):
-        modulator.read_codes(tmp_path, 1.2, 0, 3)
+        modulator.read_codes(tmp_path, 1.2, 1, 3)
 
 
 def test_codes_refuse_a_short_run(tmp_path):
     pins_file(tmp_path, [3, 3])
     with pytest.raises(Exception, match="cycles"):
-        modulator.read_codes(tmp_path, 1.2, 0, 5)
+        modulator.read_codes(tmp_path, 1.2, 1, 5)
 
 
 def test_codes_refuse_a_truncated_file(tmp_path):
@@ -98,7 +103,7 @@ def test_codes_refuse_a_truncated_file(tmp_path):
     text = (tmp_path / "pins.txt").read_text()
     (tmp_path / "pins.txt").write_text(text[: len(text) - 40])
     with pytest.raises(InputFileError):
-        modulator.read_codes(tmp_path, 1.2, 0, 2)
+        modulator.read_codes(tmp_path, 1.2, 1, 2)
 
 
 def test_supply_power_signs_and_units():
