@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 export SIGVTM_JOBS = $(JOBS)
 
-.PHONY: test unit signoff demo ring-curve levels thresholds lock-bench decode-bench overrange-bench sadff-bench dr2 clean
+.PHONY: test unit signoff demo ring-curve levels thresholds lock-bench decode-bench overrange-bench sadff-bench dr2 logic-bench flow clean
 
 # the test command that CI runs
 test: unit signoff
@@ -47,6 +47,13 @@ sadff-bench:
 
 dr2:
 	$(PYTHON) benches/dr2.py
+
+# the digital block: its testbench in Icarus, and the stock OpenROAD flow on one thread
+logic-bench:
+	$(PYTHON) benches/logic.py
+
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build

@@ -36,9 +36,11 @@ the fix (or the reason for none) and the test or run that covers it. A row whose
    * - DR3
      - Q settles 0.1 to 0.6 ns after CLK and a digital capture on the rising edge splits the word over two cycles.
      - serious
-     - The edge on which Q is captured is not chosen yet (signoff/pending, capture_edge), and the digital block
-       is not built yet.
-     - Every modulator bench reads the pins on CLK's falling edge and fails on an undecided pin.
+     - The comparators now take RCK, so Q changes 1.6 to 2.1 ns after CLK rises at typical, across the falling
+       edge. sigvtm_dig and every modulator bench capture Q on CLK's rising edge. The window at ss and ff is not
+       measured yet (signoff/pending, capture_edge).
+     - Every modulator bench reads the pins on CLK's rising edge and fails on an undecided pin; the flow times
+       Q with 0.1 to 2.2 ns of input delay.
    * - DR4
      - 17 levels cannot hold full scale, margins, drift and averaging.
      - serious
@@ -127,7 +129,8 @@ the fix (or the reason for none) and the test or run that covers it. A row whose
      - The leading-ones decode makes the selected path exactly the reported code, and OVRHI gives the held end
        (measure.codes has the rule). Open until the decode lands and the capture edge is chosen (capture_edge in
        signoff/pending).
-     - tests/test_codes.py; benches/decode.py; the digital block is not built yet.
+     - tests/test_codes.py; benches/decode.py; benches/logic.py checks that sigvtm_dig gives the measure.codes
+       code for every thermometer, single-bubble and inverted word.
    * - SR5
      - The threshold burst is limited to half a period while RING's low time is much shorter.
      - serious

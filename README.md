@@ -42,7 +42,10 @@ or the model. A row without a figure is open and listed, with its reason, in sig
 | wakeup, power_typ | | open | open | open | need the converting modulator |
 | pd_current | at most 1 uA | | | 0.201 uA | schematic, CI's `signoff run` on commit 6bbde69, bench pdown at VRAIL 1.44 V (VDD 188.7 nA, VRAIL 12.4 nA) |
 | mismatch rows | | | open | | not built |
-| model and logic rows | | open | open | open | model and digital block not built |
+| model rows | | open | open | open | the real-number model is not built |
+| logic_bench | 0 failures | 0 | | | RTL in Icarus 13, bench logic (benches/logic.py), 9258 cycles and 138 decimated words, run on the working tree before commit |
+| logic_setup_slack, logic_hold_slack | at least 0 ns | | 0.325 ns setup | 0.072 ns hold | routed in the stock OpenROAD flow (flow/run.sh), slow and fast Liberty with RC scaled by 1.11 and 0.89, 5% derate, same run |
+| logic_violations | 0 | 0 | | | routing, antenna, slew, capacitance, fanout and the platform's minimal DRC deck, same run; the deck's 9 global-density markers are printed as density_markers and not counted, because density rules need the die around the block |
 
 ## Use
 
@@ -50,6 +53,8 @@ or the model. A row without a figure is open and listed, with its reason, in sig
 |---|---|
 | `make test` | The test command: the measurement code's unit tests (`pytest`), then `signoff run signoff/sigvtm.toml`, then the pending list. |
 | `make demo` | Runs a 1.2 V DC input and a slow ramp across full scale at typical, prints the codes and writes doc/demo.png. |
+| `make logic-bench` | Simulates the digital block sigvtm_dig in Icarus against codes from measure.codes and a numpy sinc3, and prints `failures = N`. |
+| `make flow` | Takes sigvtm_dig through the stock OpenROAD flow for ihp-sg13g2 at 256 MHz on one thread in build/flow (about 7 minutes) and prints the worst setup and hold slack of the slow and fast corners and the number of violations. |
 
 `signoff` is a tool the project needs. It is installed on the machine (`signoff help`) and judges every row of the
 specification's locked limits (signoff/sigvtm.limits.toml, a copy of the lock that is never edited) at the corners
@@ -63,8 +68,8 @@ The block benches behind the design are make targets or plain commands, and thei
 
 ## Requirements
 
-ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, the `signoff` command, and Python
-3.11. `.ci/run` makes a venv in build/venv with the pinned packages of requirements.txt and runs `make test` in it.
+ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, the `signoff` command, Python 3.11,
+Icarus Verilog 13, Yosys, OpenROAD, KLayout and the OpenROAD flow scripts under `$FLOW_HOME`. `.ci/run` makes a venv in build/venv with the pinned packages of requirements.txt and runs `make test` in it.
 
 ## Repository
 
@@ -73,6 +78,7 @@ ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, the
 | cells/ | one subcircuit a file, the generated interpolator banks with their generator, sigvtm.sp on top |
 | benches/ | ngspice decks and the Python scripts that run and measure them |
 | measure/ | the measurement package: simulator output and code-stream readers, INL fit, SNDR estimator |
+| rtl/, flow/ | the digital block sigvtm_dig with its testbench, and its OpenROAD flow script |
 | signoff/ | sigvtm.toml, the locked limits copy and the pending list |
 | doc/ | design notes, review, failures and plots |
 | tests/ | pytest for measure/ and the benches' measurements; cases/ written here |

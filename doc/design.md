@@ -65,7 +65,8 @@ cycle uses the new code and its RING-high pass the one before (alpha = 0.5), wha
 | OVR, OVRHI | out | the rail is outside what the loop can follow; OVRHI says the top end is held |
 
 The code of a cycle is 24 when OVRHI is high, 0 when only OVR is high, and otherwise the number of leading ones
-of Q. The edge on which Q is captured is not chosen yet (signoff/pending, capture_edge).
+of Q. Q is captured on CLK's rising edge, because at typical it changes 1.6 to 2.1 ns after CLK rises, across the
+falling edge. The window at the other corners is not measured yet (signoff/pending, capture_edge).
 
 ## Power-down and wake-up
 
@@ -105,6 +106,51 @@ between two in-range RCK windows. An empty interval holds code 0 with OVR; two o
 and OVRHI. The hold is released only by a thermometer word of code 1 or 2 (low hold) or 22 or 23 (high hold), so a
 collapsed rail reads as code 0 with OVR in the loop cell's bench; the macro does not show it yet
 (signoff/pending, overrange_edge_count).
+
+## Digital block
+
+The digital block sigvtm_dig (rtl/sigvtm_dig.sv) turns the comparator outputs into codes and decimates them
+to 4 MS/s. It runs on CLK alone. Q, OVR and OVRHI are captured on the rising edge of CLK, in one register
+block, so the edge can move once capture_edge is settled. The code of a cycle follows measure/codes.py: 24
+while OVRHI is high, 0 while only OVR is high, and otherwise the number of leading ones of Q from Q0. For
+example Q = 0x000ff7 gives code 3, since Q3 is low.
+
+While EN is high the codes feed a sinc3 (CIC) decimator by 64. Its three integrators and three combs are
+23 bits wide, since the largest word is 24 x 64^3 = 6291456, and the integrators wrap by design, because the
+combs' differences are exact modulo 2^23. The combs run in three consecutive cycles of each 64-cycle frame,
+so no path holds more than one 23-bit adder. A DC code c gives DATA = c x 262144 once the filter has filled,
+so DATA / 262144 is the mean code.
+
+| Pin | Direction | Use |
+|---|---|---|
+| CLK | in | 256 MHz reference clock, rising edge |
+| RST_N | in | reset, low active; clears every register at once and is released on the second rising edge after it rises |
+| EN | in | enable, through a two-flop synchroniser; low clears the filter, DATA, STROBE and VALID |
+| Q[23:0], OVR, OVRHI | in | comparator word and overrange flags from the loop |
+| CODE[4:0] | out | code of each cycle, one edge after its capture |
+| CODE_OVR | out | OVR or OVRHI of that cycle |
+| DATA[22:0] | out | decimated word, 0 to 6291456 |
+| STROBE | out | high for one cycle with each new DATA |
+| DATA_OVR | out | an overrange cycle lies in the word's window |
+| VALID | out | high from the third word until EN falls |
+
+Counted in rising CLK edges from the edge n that first samples EN high, the first word (k = 0) appears at
+n + 70 with STROBE, the next ones every 64 edges, and VALID rises with the third word at n + 198. Word k is the
+sinc3 sum of the codes of input cycles 64k - 126 to 64k + 63, where cycle 0 is the word sampled at edge n and
+earlier cycles count as zero, so words 0 and 1 still hold part of the empty history. DATA_OVR is set when any
+of the 192 cycles 64k - 128 to 64k + 63 had OVR or OVRHI high.
+
+The testbench (rtl/sigvtm_dig_tb.sv, run by benches/logic.py) applies every thermometer word, every
+single-bubble and inverted word, the hand-typed words of tests/cases/dig_words.txt, OVR and OVRHI in every
+combination, DC streams at codes 0, 1, 12, 23 and 24, a ramp, random codes, overrange bursts and a reset in
+the middle of a run. It checks CODE every cycle, every decimated word with its DATA_OVR and VALID, the count of
+198 to VALID, and that no output is unknown or left uncleared in reset, also with unknown inputs.
+
+The flow (flow/run.sh) constrains CLK at 3.906 ns with 50 ps uncertainty and a 5% derate, gives Q, OVR, OVRHI,
+EN and RST_N an input delay of 0.1 ns (min) and 2.2 ns (max) after CLK rises at the port, and asks the outputs
+1.0 ns before the next edge. Because the comparators and this block take CLK from the same pin, the input
+delays count from the port, and the clock tree's latency is taken from hold. The flow repairs the slow and
+fast corners together.
 
 ## Departures from the plan
 
