@@ -1,5 +1,7 @@
 """Free-running ring block with a fixed feedback code: bias, divider, ring, feedback bank and mux on transistors."""
 
+import re
+
 import numpy as np
 
 from measure.waves import read_wrdata
@@ -51,6 +53,17 @@ def locked_vctl(corner, folder):
     log = simlib.run_deck(folder, lock_deck(corner))
     return simlib.measured(log, "vctl_locked")
 
+def wire_loads(net, node):
+    """The top level's estimated wire loads on one kind of net (A0, A1, ... or D1, D2, ...), onto this deck's nodes.
+
+    5 fF on each A moved the feedback sums by 70 to 92 ps, and unevenly, so every run that holds a bank carries them.
+    """
+    found = re.findall(rf"^cw_\w+ {net}(\d+) VSS (\S+)", (simlib.CELLS / "sigvtm.sp").read_text(), re.M)
+    if not found:
+        raise simlib.SimError(f"sigvtm.sp has no wire loads on {net}")
+    return "\n".join(f"cw{node}{index} {node}{index} 0 {value}" for index, value in found)
+
+
 # the comparators' 24 clock inputs and the wire on RCK, and the wire on RING
 LOADS = """
 crck rck 0 150f
@@ -85,6 +98,7 @@ xbank b0 b2 b4 b6 b8 b10 {phases} nb pb vdd 0 sigvtm_fbank
 xmux {phases} {sels} {selbs} ring vdd 0 sigvtm_mux
 {chr(10).join(select)}
 {LOADS}
+{wire_loads("A", "a")}
 .option method=gear reltol=1e-3
 .tran 20p {stop_ns}n 0 {tmax_ps}p
 .control

@@ -22,8 +22,9 @@ import simlib  # noqa: E402
 DOC = HERE.parent / "doc"
 VOLTS = np.round(np.linspace(0.90, 1.50, 25), 4)
 T_PS = simlib.T_CLK * 1e12
-# with VCTL held, only the divider and RUN start, so ten periods after 20 ns are enough
-RUN_NS, SETTLE_NS = 64, 20
+# With VCTL held, only the divider and RUN start. VDIV then settles with about 18 ns, and a window from 20 ns
+# read the period 42 ps short at 1.2 V and 90 ps short at 0.9 V, so the window starts at 100 ns.
+RUN_NS, SETTLE_NS = 160, 100
 
 
 def lock(job):

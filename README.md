@@ -8,8 +8,8 @@ delay the ring gets in the next. The interpolator weights are non-uniform: each 
 hyperbolic period-against-rail curve crosses an evenly spaced rail voltage, so the mean code is linear in the rail
 without calibration. A second interpolator bank with the same weighting gives the 24 thresholds. Every other
 starved delay is held at a fixed fraction of the clock period by a period lock, whose second cut still leaves a
-static error of a few percent (signoff/pending). The committed interpolator banks are stale, so the modulator
-does not convert yet (signoff/pending, banks_stale).
+static error of a few percent (signoff/pending). The interpolator banks are placed on the present cells, but the
+macro does not reach its placed levels yet (signoff/pending, banks_stale).
 
 ```
  VRAIL ─[hv pfet, level-shifted gate]─ rppd string ─► VDIV (sampler diode, mirror shared by S1 and S4)
@@ -31,8 +31,8 @@ doc/failures.md.
 ## Results
 
 Every figure below is from the transistor-level schematic in ngspice with the kit's models and estimated wire
-loads. No block is drawn yet and the real-number model is not built, so no figure comes from an extracted layout
-or the model. A row without a figure is open and listed, with its reason, in signoff/pending.
+loads, except the SNDR rows, which come from the real-number model. No block is drawn yet, so no figure comes
+from an extracted layout. A row without a figure is open and listed, with its reason, in signoff/pending.
 
 | Row | Limit | tt_1v20_27 | ss_1v08_m20 | ff_1v32_105 | Source and run |
 |---|---|---|---|---|---|
@@ -42,7 +42,9 @@ or the model. A row without a figure is open and listed, with its reason, in sig
 | wakeup, power_typ | | open | open | open | need the converting modulator |
 | pd_current | at most 1 uA | | | 0.201 uA | schematic, CI's `signoff run` on commit 6bbde69, bench pdown at VRAIL 1.44 V (VDD 188.7 nA, VRAIL 12.4 nA) |
 | mismatch rows | | | open | | not built |
-| model rows | | open | open | open | the real-number model is not built |
+| sndr_typ | at least 48 dB | 25.97 dB | | | model, bench model_sndr (benches/model.py) from block runs on the banks of commit c75523f; fails, since those banks were placed without the A wire loads (banks_stale) |
+| sndr_corners | at least 38 dB | | no figure | no figure | the model holds code 0 at ss and 24 at ff at every input, because the ring drifts (ring_drift) |
+| model_agreement | at most 0.3% FS | | | | dc_five is not built |
 | logic_bench | 0 failures | 0 | | | RTL in Icarus 13, bench logic (benches/logic.py), 9258 cycles and 138 decimated words, run on the working tree before commit |
 | logic_setup_slack, logic_hold_slack | at least 0 ns | | 0.325 ns setup | 0.072 ns hold | routed in the stock OpenROAD flow (flow/run.sh), slow and fast Liberty with RC scaled by 1.11 and 0.89, 5% derate, same run |
 | logic_violations | 0 | 0 | | | routing, antenna, slew, capacitance, fanout and the platform's minimal DRC deck, same run; the deck's 9 global-density markers are printed as density_markers and not counted, because density rules need the die around the block |
@@ -79,6 +81,7 @@ Icarus Verilog 13, Yosys, OpenROAD, KLayout and the OpenROAD flow scripts under 
 | benches/ | ngspice decks and the Python scripts that run and measure them |
 | measure/ | the measurement package: simulator output and code-stream readers, INL fit, SNDR estimator |
 | rtl/, flow/ | the digital block sigvtm_dig with its testbench, and its OpenROAD flow script |
+| model/ | the real-number SystemVerilog model of the loop and its testbench |
 | signoff/ | sigvtm.toml, the locked limits copy and the pending list |
 | doc/ | design notes, review, failures and plots |
 | tests/ | pytest for measure/ and the benches' measurements; cases/ written here |

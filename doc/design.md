@@ -152,6 +152,31 @@ EN and RST_N an input delay of 0.1 ns (min) and 2.2 ns (max) after CLK rises at 
 delays count from the port, and the clock tree's latency is taken from hold. The flow repairs the slow and
 fast corners together.
 
+## Model
+
+The model in model/ is real-number SystemVerilog that steps the loop once a CLK cycle. We keep the RCK
+lead e, which is how far RCK comes ahead of the threshold chain's origin. Each cycle e gains the clock
+period and loses the ring's own period at VRAIL and the two feedback passes. The RING-high pass uses last
+cycle's code and the RING-low pass this cycle's code, so
+
+    e(k+1) = e(k) + T - ring(V) - a_fall[D(k-1)] - a_rise[D(k)] + jitter
+
+and the code D(k) is the number of thresholds that RCK beat. A pass is named by the RING edge that ends
+it, so a_rise is the delay from RING's fall to A's fall.
+
+benches/model.py fills in every parameter from schematic block runs at the corner under test: the lock's
+VCTL, the ring's period with path 0 at four rail voltages, the rise and fall RING-to-A delay of every
+feedback code and the threshold times of the committed banks. The ring's VDIV settles with a time
+constant of about 18 ns, so each ring run is fitted with an exponential and its final period is kept, and
+the four points are fitted with a hyperbola. The ring's own period is that curve less path 0's two
+passes (2975 ps at typical). The jitter is an estimate from .noise of the sampler's mirror current,
+since ngspice has no periodic noise analysis, and comes out at 1.45 ps rms a period at typical.
+
+The bench prints `sndr_db` from a -3 dBFS tone at 99.6 kHz over 131072 cycles, measured by
+measure.spectrum in 1 MHz, and the mean codes at 0.96, 1.08, 1.20, 1.32 and 1.44 V as `code_0960` to
+`code_1440` for the agreement with dc_five. A stream that never leaves one code has no SNDR, and the bench
+then fails.
+
 ## Departures from the plan
 
 The plan clocked the comparators with CLK and re-timed their word in a 24-bit ring-clocked register. That

@@ -248,12 +248,36 @@ was not kept.
 typical range (25 levels, 24 mV a code), the worst error went 90, 35, 28, 49, 29 and 49 ps over six rounds
 (build/place_levels, tt), and the last bank was not monotonic, so place_levels.py put the banks back. The
 per-cell offset step moves every cell by its whole measured offset while the cells on a shared tap move each
-other. The committed banks are still the ones placed for the old stage and interpolator (open, banks_stale).
+other. The committed banks were still the ones placed for the old stage and interpolator (fixed by the tap
+fill below).
 
 **A half step per round brought the rms error down but not the worst code.** With each cell that keeps its shape
 moving half way, the worst error went 90, 64, 43, 30, 27, 29, 32 and 30 ps over eight rounds while the rms fell
 from 46 to 8 ps (build/place_levels_damped, tt), and the last bank had code 10 before code 9, so it was put back
-too (open, banks_stale). The worst codes sit on taps whose load changes whenever a neighbour changes shape.
+too. The worst codes sat on taps whose load changed whenever a neighbour changed shape (fixed by the tap fill
+below).
+
+**Fixed tap loads.** IB carried only the share w of a cell's switches, and the number of cells on a tap changed
+with every change of shape, so each tap's delay followed the placement. Every cell now loads IB with gate-only
+dummies for the rest of the switch width (sigvtm_pi.sp), and the generator fills every tap with gate-only
+devices up to a fixed number of inputs (25 on B0 and B2, 24 on C0 to C4). The feedback placement then went
+from 40.6 to 0.87 ps worst in eight rounds, and the thresholds from 48 to 0.97 ps in three (build/place_fill
+and build/place_thr, tt). With all 25 cells and the fill on B0, code 0's target lay 22 ps before the earliest
+cell. In a run of 25 cells with the fill, starvers of 1.2 and 1.4 times 2 and 4 um put the earliest cell at
+2861 and 2815 ps against the 2884 ps that code 0 needs, so the starvers are now 2.6 and 5.2 um.
+
+**The first macro run converted to the wrong codes.** At typical, with the banks placed as above, the 32-cycle
+mean code was 0.63, 3.97 and 7.06 at 1.20, 1.32 and 1.44 V against 12, 17 and 22 placed, and 1.08 V read 0
+(build/dc_check). The phase runs had no wire load on A, while the top level puts 5 fF on each. Those 5 fF
+alone move the RING-to-A sums by 92 ps at code 0 and 69 ps at code 24, because the interpolator's output
+buffer is small and Y's ramp is slow. The phase and threshold runs now take their wire loads from sigvtm.sp.
+
+**The core ran 65 mV below VDD.** In the same macro run at 1.2 V, VDDC averaged 1.135 V, because the stacked
+header (96 um each) carried the core's 1.48 mA. The block runs all sit on VDD itself. At 1.135 V the feedback
+sums of the bank are 95 to 106 ps longer and the ring period with path 0 171 ps longer than at 1.2 V
+(scratch runs of the phase deck and of the ring block at tt), about 4 ps of period a mV, which with the A
+wire loads accounts for the codes above. A 10 pF capacitor on PB cut PB's ripple from 66 to 39 mV and moved
+the codes by less than half a code, so PB was not the cause. The header is now 768 um each.
 
 ## Comparator
 
