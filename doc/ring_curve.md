@@ -2,15 +2,17 @@
 
 The ring runs free with feedback path 0 selected, and its period is read against VRAIL at 25 points from 0.90
 to 1.50 V. VCTL is held at the value that the period lock reaches at each corner (a 140 ns lock run from PD, then
-the mean over its last eight cycles), so the ring starts locked and the runs carry no lock ripple. The table,
-doc/ring_curve.csv and doc/ring_curve.png come from one run of `benches/ring_curve.py` on the cells of the commit
-that brought the tree mux and the C-element interpolator, with the lock's second cut.
+the mean over its last eight cycles), so the ring starts locked and the runs carry no lock ripple. VDIV settles
+with about 18 ns after the ring starts, so each run lasts 160 ns and its period is read from 100 ns on. The A
+outputs carry the top level's 5 fF wire loads. The table, doc/ring_curve.csv and doc/ring_curve.png come from
+one run of `benches/ring_curve.py` on the cells of commit 3838e3f (the lock's second cut, the tree mux, the
+C-element interpolator with its tap fill, and the banks as placed in c75523f).
 
 | Corner | Locked VCTL (V) | Span 0.96 to 1.44 V (ps) | Slope ratio, 0.96 to 1.44 V | Period at 1.2 V (ps) | Against typical (% of T) |
 |---|---|---|---|---|---|
-| tt_1v20_27 | 0.4404 | 307 | 3.09 | 3469 | 0 |
-| ss_1v08_m20 | 0.5251 | 359 | 3.78 | 4198 | +18.7 |
-| ff_1v32_105 | 0.3768 | 291 | 2.13 | 3085 | -9.8 |
+| tt_1v20_27 | 0.4404 | 367 | 2.90 | 3726 | 0 |
+| ss_1v08_m20 | 0.5251 | 406 | 2.95 | 4550 | +21.1 |
+| ff_1v32_105 | 0.3768 | 299 | 2.80 | 3303 | -10.8 |
 
 ![Ring period against VRAIL](ring_curve.png)
 
@@ -33,6 +35,6 @@ mux and the replica loads on S2, S5 and S6. Both columns use the earlier interpo
 Outside the samplers the drift fell from +13.4% and -6.1% of T to +9.4% and -3.9%. Four unstarved gate levels
 remain in the loop (B0, the interpolator's buffer, the path gate and the RING driver), and each moves about +55 ps
 at ss and -27 ps at ff. The replica itself sits 4.2% slow at ss and 2.5% fast at ff at these VCTL values, which
-is the lock's static error. With this drift the corners need about 1232 ps of level range (ss) against a typical
-span of 307 ps, so the banks are placed over the typical range for now, and the range, N and the sampler's A and
+is the lock's static error. With this drift the corners need about 1392 ps of level range (ss) against a typical
+span of 367 ps, so the banks are placed over the typical range for now, and the range, N and the sampler's A and
 V0 at each corner are not set from these curves yet (signoff/pending, ring_drift and level_range).
