@@ -38,7 +38,9 @@ LOW, HIGH = 0.96, 1.44
 DRIFT_PCT = 1.5
 SPARE_CODES = 2
 CODES_OVER_FULL_SCALE = 10
-G = 1.25
+# Threshold spacing is the period change of a code over G. With G = 1.25 the macro cycled through codes 0 to 18
+# with a period of four cycles at 1.08 V, which is a quantizer gain of about 2 in the loop.
+G = 0.7
 
 FEEDBACK_TAPS = ["B0", "B2", "B4", "B6", "B8", "B10"]
 THRESHOLD_TAPS = ["C0", "C2", "C4", "C6", "C8", "C10", "C12"]

@@ -25,13 +25,16 @@ ring curve, with no stepped margin: cells/place_levels.py takes the range that f
 and places the levels on the hyperbola across all of it. The mean code then interpolates linearly between those
 voltages, and the hyperbola's curvature only shows between them. While the ring still drifts over the corners
 (doc/ring_curve.md), the range is taken from the typical curve alone. The range step then gives 25 levels from
-0.912 to 1.488 V, 24 mV a code, 20 codes over full scale. The banks for the C-element interpolator are not placed
-yet (signoff/pending, banks_stale).
+0.912 to 1.488 V, 24 mV a code, 20 codes over full scale. Every tap of a bank drives a fixed load (each cell
+loads both its taps alike, and gate-only fill makes up the rest), so moving one cell does not move the others,
+and the phase runs carry the top level's wire loads on A. The banks are placed on the settled typical curve
+within 1.1 ps (feedback) and 0.7 ps (thresholds).
 
 The phase error is read by 24 sense-amplifier flip-flops. They are clocked by RCK, a buffered late tap of the
 ring, and sample 24 threshold phases of the gated clock CLKG. A comparator's output is 1 when CLK's edge reached
 its threshold before RCK, and the code is the number of thresholds not yet reached. The threshold spacing of each
-code is its period change divided by g = 1.25, which keeps the loop's quantizer gain well under 2.
+code is its period change divided by g = 0.7. The loop is unstable for a quantizer gain of 2 or more, and with
+g = 1.25 the macro cycled with a period of four cycles at 1.08 V (doc/failures.md).
 
 Because RCK follows the latest feedback phase of the RING-high pass, the comparators change the selection right
 after every phase has finished its edge and long before the next pass reaches the mux. So the RING-low pass of a

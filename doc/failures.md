@@ -127,9 +127,8 @@ devices). Whether 1.35 ns at ss ends before the next pass reaches the mux is not
 
 **The first macro run with the lock (tt, 1.08 and 1.2 V) cycled between code 0 and codes 5 to 15.** The feedback and threshold banks
 were placed for the old four-transistor stage. With the fall-starved stage the thresholds come out of order (words
-such as 111111111111110011001000), and the levels no longer bracket the lock's ring period. Open: the
-placement for the present cells has not converged, and the committed banks are the old ones (signoff/pending,
-banks_stale).
+such as 111111111111110011001000), and the levels no longer bracket the lock's ring period. The banks are now
+placed on the present cells (Interpolators, below).
 
 ## Bias
 
@@ -260,11 +259,30 @@ below).
 **Fixed tap loads.** IB carried only the share w of a cell's switches, and the number of cells on a tap changed
 with every change of shape, so each tap's delay followed the placement. Every cell now loads IB with gate-only
 dummies for the rest of the switch width (sigvtm_pi.sp), and the generator fills every tap with gate-only
-devices up to a fixed number of inputs (25 on B0 and B2, 24 on C0 to C4). The feedback placement then went
+devices up to a fixed number of inputs (25 on B0 to B4, 24 on C0 to C4). The feedback placement then went
 from 40.6 to 0.87 ps worst in eight rounds, and the thresholds from 48 to 0.97 ps in three (build/place_fill
 and build/place_thr, tt). With all 25 cells and the fill on B0, code 0's target lay 22 ps before the earliest
 cell. In a run of 25 cells with the fill, starvers of 1.2 and 1.4 times 2 and 4 um put the earliest cell at
-2861 and 2815 ps against the 2884 ps that code 0 needs, so the starvers are now 2.6 and 5.2 um.
+2861 and 2815 ps against the 2884 ps that code 0 needed, so the starvers went to 2.6 and 5.2 um.
+
+**The ring curve was read before VDIV had settled.** VDIV falls with about 18 ns once the ring runs, and the
+ring runs read the period from 20 to 64 ns, 42 ps short at 1.2 V and about 90 ps short at 0.9 V (a 120 ns run
+that saved VDIV, made while building the model's bench). The curve is now read from 100 to 160 ns. The settled
+curve, with the A wire loads, asks 2868 ps of code 0, and the earliest cell gave 2924 ps with 2.6 and 5.2 um
+starvers and 2854 ps with 3.2 and 6.4 um. A 2/1 um output buffer made every cell slower, since its gate loads
+Y. The starvers are now 4 and 8 um, which leaves room for the header's drop in the macro, and the placement
+reached 1.1 ps worst (feedback, build/place3) and 0.68 ps (thresholds, build/place3thr).
+
+**The macro's loop cycled with a period of four cycles at 1.08 V (open).** On those banks (commit 98b6f1c,
+g = 1.25) the 32-cycle mean code at typical was 2.22 at 0.96 V and 7.22 at 1.08 V, on the placed levels 2 and 7,
+but at 1.08 V the code ran through 0 to 18 and back every four or five cycles, and 1.44 V read 24 in every cycle
+without OVRHI against 22 placed (build/dc_check2). With half of a code's step taken a cycle late, the loop's
+poles reach the unit circle at a quantizer gain of 2, where they sit at a quarter of the clock rate, so the
+macro's quantizer gain was about 1.6 times the 1.25 placed. The same banks in the model (benches/model.py,
+tt) stayed within codes 4 to 22 on a full-scale tone, so the threshold bench misses what compresses the
+thresholds in the macro (shared PB, CLKG's own load and the header's drop are candidates). The thresholds are
+now placed with g = 0.7 (build/place4thr, worst 0.69 ps); the macro has not run to the end on them yet.
+The 1.32 V point of the same run stopped in its operating point (signoff/pending, dc_operating_point).
 
 **The first macro run converted to the wrong codes.** At typical, with the banks placed as above, the 32-cycle
 mean code was 0.63, 3.97 and 7.06 at 1.20, 1.32 and 1.44 V against 12, 17 and 22 placed, and 1.08 V read 0
