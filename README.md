@@ -9,8 +9,8 @@ hyperbolic period-against-rail curve crosses an evenly spaced rail voltage, so t
 without calibration. A second interpolator bank with the same weighting gives the 24 thresholds. Every other
 starved delay is held at a fixed fraction of the clock period by a period lock, whose second cut still leaves a
 static error of a few percent (signoff/pending). The interpolator banks are placed on the present cells, and at
-typical the macro's mean code sits on its placed levels at 0.96 and 1.08 V, but its loop is not stable at every
-rail voltage yet (signoff/pending, loop_stability).
+typical the macro's mean code lands within a code of its placed levels at 0.96 and 1.08 V, but its loop is not
+shown stable at every rail voltage yet (signoff/pending, loop_stability).
 
 ```
  VRAIL ─[hv pfet, level-shifted gate]─ rppd string ─► VDIV (sampler diode, mirror shared by S1 and S4)
@@ -37,16 +37,16 @@ from an extracted layout. A row without a figure is open and listed, with its re
 
 | Row | Limit | tt_1v20_27 | ss_1v08_m20 | ff_1v32_105 | Source and run |
 |---|---|---|---|---|---|
-| bias_startup | at most 200 ns | 78.3 ns | 80.2 ns | 80.4 ns | schematic, CI's `signoff run` on commits c5ccc6d and 6bbde69, bench startup (bias and period lock) |
+| bias_startup | at most 200 ns | 76.0 to 81.8 ns over the three corners, worst 81.8 ns at ff | | | schematic, CI's `signoff run` on commit b355d6a, bench startup (bias and period lock) |
 | inl_typ | at most 0.2% FS | fails | | | fails: the macro's loop is not stable at every rail voltage (loop_stability); dc_nine is not in CI, since the macro runs at about 9 CPU-seconds a simulated ns (doc/ci.md) |
 | monotonic_corners, inl_corners, gain_corners | | inl_corners fails | not run | not run | inl_corners fails at typical for the same reason; the other rows and corners are not run (dc_five is not built, and the ring drifts +21.1% and -10.8% of T at ss and ff, doc/ring_curve.md) |
 | wakeup, power_typ | | open | open | open | need the converting modulator |
-| pd_current | at most 1 uA | | | 0.715 uA | schematic, `signoff sim signoff/sigvtm.toml pdown --corner ff_1v32_105` on the tree of commit 3838e3f, bench pdown at VRAIL 1.44 V; the header is 384 um each since that commit (0.201 uA with 96 um on 6bbde69) |
+| pd_current | at most 1 uA | | | 0.715 uA | schematic, CI's `signoff run` on commit b355d6a, bench pdown at VRAIL 1.44 V; the header is 384 um each since commit 3838e3f (0.201 uA with 96 um on 6bbde69) |
 | mismatch rows | | | open | | not built |
-| sndr_typ | at least 48 dB | 39.87 dB | | | model, bench model_sndr (benches/model.py) from block runs at typical on the working tree before commit, banks of this commit (g = 0.7); fails, cause not analysed yet (signoff/pending) |
-| sndr_corners | at least 38 dB | | no figure | no figure | the model holds code 0 at ss and 24 at ff at every input, because the ring drifts (ring_drift) |
+| sndr_typ | at least 48 dB | 39.87 dB | | | model, bench model_sndr (benches/model.py) from block runs at typical, CI's `signoff run` on commit b355d6a (banks placed with g = 0.7); fails, cause not analysed yet (signoff/pending) |
+| sndr_corners | at least 38 dB | | no figure | no figure | the model holds code 0 at ss and 24 at ff at every input, because the ring drifts (ring_drift); the bench exits with no SNDR there (CI on b355d6a) |
 | model_agreement | at most 0.3% FS | | | | dc_five is not built |
-| logic_bench | 0 failures | 0 | | | RTL in Icarus 13, bench logic (benches/logic.py), 9258 cycles and 138 decimated words, run on the working tree before commit |
+| logic_bench | 0 failures | 0 | | | RTL in Icarus 13, bench logic (benches/logic.py), 9258 cycles and 138 decimated words, CI's `signoff run` on commit b355d6a |
 | logic_setup_slack, logic_hold_slack | at least 0 ns | | 0.325 ns setup | 0.072 ns hold | routed in the stock OpenROAD flow (flow/run.sh), slow and fast Liberty with RC scaled by 1.11 and 0.89, 5% derate, same run |
 | logic_violations | 0 | 0 | | | routing, antenna, slew, capacitance, fanout and the platform's minimal DRC deck, same run; the deck's 9 global-density markers are printed as density_markers and not counted, because density rules need the die around the block |
 

@@ -281,7 +281,8 @@ poles reach the unit circle at a quantizer gain of 2, where they sit at a quarte
 macro's quantizer gain was about 1.6 times the 1.25 placed. The same banks in the model (benches/model.py,
 tt) stayed within codes 4 to 22 on a full-scale tone, so the threshold bench misses what compresses the
 thresholds in the macro (shared PB, CLKG's own load and the header's drop are candidates). The thresholds are
-now placed with g = 0.7 (build/place4thr, worst 0.69 ps); the macro has not run to the end on them yet.
+now placed with g = 0.7 (build/place4thr, worst 0.69 ps), and on them the 1.08 V point stays within codes 5 to
+8, mean 6.44 against 7 placed (build/dc_check4, 32 cycles). The other rail voltages are not run on them yet.
 The 1.32 V point of the same run stopped in its operating point (signoff/pending, dc_operating_point).
 
 **The first macro run converted to the wrong codes.** At typical, with the banks placed as above, the 32-cycle
