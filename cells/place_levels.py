@@ -2,7 +2,6 @@
 """Places the feedback levels and thresholds along the typical ring curve and predicts INL and gain at the corners.
 
     python3 cells/place_levels.py range        level range and count, from doc/ring_curve.csv
-    python3 cells/place_levels.py offset       the macro's ring against the curve, from its DC runs
     python3 cells/place_levels.py feedback     feedback interpolator weights, from runs of the feedback bank
     python3 cells/place_levels.py thresholds   threshold interpolator weights, from runs of the threshold chain
     python3 cells/place_levels.py predict      INL and gain at the five dc_five inputs, from each corner's curve
@@ -240,9 +239,7 @@ def level_range(corners=None, count=None, drift_pct=DRIFT_PCT):
         print(f"{name}: full scale is {low:.4f} to {high:.4f} V typical-equivalent")
     print(f"level range {first:.4f} to {first + (levels - 1) * step:.4f} V, {levels} levels, "
           f"{step * 1000:.1f} mV a code, {(HIGH - LOW) / step:.1f} codes over full scale at typical")
-    # a new curve and reference need the macro's offset measured again
     save(range_first_v=first, range_step_v=step, levels=levels, range_drift_pct=drift_pct, curve_reference_ps=reference,
-         macro_offset_ps=0.0,
          corner_ends=[list(ends[n]) for n in curves],
          corner_names=list(curves))
     return first, step, levels
@@ -493,40 +490,9 @@ def feedback_goal(data):
     if level_volts[0] < volts[0] or level_volts[-1] > volts[-1]:
         raise PlacementError(f"levels span {level_volts[0]:.3f} to {level_volts[-1]:.3f} V, "
                              f"beyond the ring curve's {volts[0]:.2f} to {volts[-1]:.2f} V")
-    ring = np.interp(level_volts, volts, curves[CORNER]) + data.get("macro_offset_ps", 0.0)
+    ring = np.interp(level_volts, volts, curves[CORNER])
     # the curve was run with path 0 of the bank of its day, whose delay sum was the reference
     return T_PS - (ring - reference), level_volts
-
-
-def macro_offset(runs, cycles):
-    """Period that the macro adds to the block runs' ring, from its own DC runs with the placed banks.
-
-    Each run folder ends in its rail voltage (check_1.2000). In balance the mean feedback sum of the codes
-    plus the macro's ring less the reference is T, so each unclipped run gives the macro's ring against
-    the curve. The header's drop and the top level's loads make up the difference.
-    """
-    import dc_points
-    import modulator
-    data = load()
-    volts, curves = read_curves()
-    placed = np.array(data["feedback_ps"])
-    found = []
-    for folder in sorted(pathlib.Path(runs).glob("*_*")):
-        vrail = float(folder.name.rsplit("_", 1)[1])
-        codes, _, _ = modulator.read_codes(folder, simlib.corners()[CORNER]["vdd"],
-                                           dc_points.START_CYCLES * modulator.T_NS + 2, cycles)
-        if codes.min() == 0 or codes.max() == len(placed) - 1:
-            print(f"{vrail:.4f} V: codes {codes.min()} to {codes.max()} reach an end, not used")
-            continue
-        ring = float(np.interp(vrail, volts, curves[CORNER]))
-        offset = T_PS - placed[codes].mean() - (ring - data["curve_reference_ps"])
-        found.append(offset)
-        print(f"{vrail:.4f} V: mean code {codes.mean():.3f}, macro ring {offset:+.1f} ps against the curve")
-    if not found:
-        raise PlacementError(f"no usable DC run in {runs}")
-    offset = float(np.mean(found)) + data.get("macro_offset_ps", 0.0)
-    print(f"macro offset {offset:.1f} ps (spread {np.ptp(found):.1f} ps over {len(found)} runs)")
-    save(macro_offset_ps=offset, macro_offset_runs=str(runs))
 
 
 def feedback(work, rounds):
@@ -594,22 +560,18 @@ def predict():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("step", choices=["range", "offset", "feedback", "thresholds", "predict"])
+    parser.add_argument("step", choices=["range", "feedback", "thresholds", "predict"])
     parser.add_argument("--work", default="build/place_levels")
     parser.add_argument("--rounds", type=int, default=6)
     parser.add_argument("--corners", help="range step: the corners whose curves set the range (default all)")
     parser.add_argument("--levels", type=int, help="range step: a fixed number of levels")
     parser.add_argument("--drift", type=float, default=DRIFT_PCT, help="range step: drift margin, %% of T")
-    parser.add_argument("--runs", help="offset step: folder of the macro's DC runs (benches/dc_points.py)")
-    parser.add_argument("--cycles", type=int, default=32, help="offset step: cycles read in each DC run")
     args = parser.parse_args()
     work = pathlib.Path(args.work).resolve()
     # the banks are written only once a placement has passed
     try:
         if args.step == "range":
             level_range(args.corners.split(",") if args.corners else None, args.levels, args.drift)
-        elif args.step == "offset":
-            macro_offset(args.runs, args.cycles)
         elif args.step == "feedback":
             feedback(work, args.rounds)
         elif args.step == "thresholds":
