@@ -137,6 +137,11 @@ the fix (or the reason for none) and the test or run that covers it. A row whose
      - Each threshold phase must be high over the whole window in which RCK can arrive, for every in-range code
        at every corner. No bench prints that clearance yet (threshold_window in signoff/pending).
      - Not run yet: it needs the placed thresholds on the locked chain.
+   * - SR6
+     - After power-down near the bottom of full scale, OVR stays high with the rail in range.
+     - moderate
+     - Open: at 0.96 V the low hold outlasts 250 ns after PD falls (issue 20's run).
+     - wakeup bench, not built.
    * - AR1
      - (Change) The comparators are clocked by the ring's late tap and sample CLK-derived thresholds. A failing
        case would be a comparator output that changes while a feedback phase is moving.

@@ -1,7 +1,7 @@
 # sigvtm
 
-sigvtm is a supply-telemetry converter hard macro for IHP SG13G2. It digitizes a 0.96 to 1.44 V SerDes rail with
-a first-order time-domain sigma-delta modulator clocked at 256 MHz and gives a 25-level code every cycle. The rail
+sigvtm is a supply-telemetry converter hard macro for IHP SG13G2. It digitizes a 0.96 to 1.44 V SerDes rail with a
+first-order time-domain sigma-delta modulator clocked at 256 MHz and gives a 25-level code every cycle. The rail
 sets the discharge current of the two sampler stages (S1, S4) of a seven-stage current-starved ring. The ring
 closes through a bank of 25 phase interpolators and a transmission-gate mux, so the code of one cycle sets how much
 delay the ring gets in the next. The interpolator weights are non-uniform: each level is placed where the ring's
@@ -9,8 +9,9 @@ hyperbolic period-against-rail curve crosses an evenly spaced rail voltage, so t
 without calibration. A second interpolator bank with the same weighting gives the 24 thresholds. Every other
 starved delay is held at a fixed fraction of the clock period by a period lock, whose second cut still leaves a
 static error of a few percent (signoff/pending). The interpolator banks are placed on the present cells, and at
-typical the macro's mean code lands within a code of its placed levels at 0.96 and 1.08 V, but its loop is not
-shown stable at every rail voltage yet (signoff/pending, loop_stability).
+typical the macro's mean code lands within a code of its placed levels at 0.96 and 1.08 V once running, but after
+leaving power-down at 0.96 V it first holds code 0 with OVR into the wakeup row's window, and its loop is not shown
+stable at every rail voltage yet (signoff/pending, loop_stability).
 
 ```
  VRAIL ─[hv pfet, level-shifted gate]─ rppd string ─► VDIV (sampler diode, mirror shared by S1 and S4)
@@ -45,7 +46,7 @@ from an extracted layout. A row without a figure is open and listed, with its re
 | mismatch rows | | | open | | not built |
 | sndr_typ | at least 48 dB | 39.87 dB | | | model, bench model_sndr (benches/model.py) from block runs at typical, CI's `signoff run` on commit b355d6a (banks placed with g = 0.7); fails, cause not analysed yet (signoff/pending) |
 | sndr_corners | at least 38 dB | | no figure | no figure | the model holds code 0 at ss and 24 at ff at every input, because the ring drifts (ring_drift); the bench exits with no SNDR there (CI on b355d6a) |
-| model_agreement | at most 0.3% FS | | | | dc_five is not built |
+| model_agreement | at most 0.3% FS | fails | | | fails at typical: at 1.2 V the macro's mean code lies several codes below the model's; dc_five is not built yet |
 | logic_bench | 0 failures | 0 | | | RTL in Icarus 13, bench logic (benches/logic.py), 9258 cycles and 138 decimated words, CI's `signoff run` on commit b355d6a |
 | logic_setup_slack, logic_hold_slack | at least 0 ns | | 0.325 ns setup | 0.072 ns hold | routed in the stock OpenROAD flow (flow/run.sh), slow and fast Liberty with RC scaled by 1.11 and 0.89, 5% derate, same run |
 | logic_violations | 0 | 0 | | | routing, antenna, slew, capacitance, fanout and the platform's minimal DRC deck, same run; the deck's 9 global-density markers are printed as density_markers and not counted, because density rules need the die around the block |

@@ -28,7 +28,9 @@ voltages, and the hyperbola's curvature only shows between them. While the ring 
 0.912 to 1.488 V, 24 mV a code, 20 codes over full scale. Every tap of a bank drives a fixed load (each cell
 loads both its taps alike, and gate-only fill makes up the rest), so moving one cell does not move the others,
 and the phase runs carry the top level's wire loads on A. The banks are placed on the settled typical curve
-within 1.1 ps (feedback) and 0.7 ps (thresholds).
+within 1.1 ps (feedback) and 0.7 ps (thresholds) in the placement's phase runs, where RING is driven at T. In the
+closed ring the period step from path 6 to 7, where the cells move from taps B0 and B2 to B0 and B4, is about
+three times its neighbours, and the step from 18 to 19 about a quarter of them.
 
 The phase error is read by 24 sense-amplifier flip-flops. They are clocked by RCK, a buffered late tap of the
 ring, and sample 24 threshold phases of the gated clock CLKG. A comparator's output is 1 when CLK's edge reached
@@ -69,7 +71,9 @@ cycle uses the new code and its RING-high pass the one before (alpha = 0.5), wha
 
 The code of a cycle is 24 when OVRHI is high, 0 when only OVR is high, and otherwise the number of leading ones
 of Q. Q is captured on CLK's rising edge, because at typical it changes 1.6 to 2.1 ns after CLK rises, across the
-falling edge. The window at the other corners is not measured yet (signoff/pending, capture_edge).
+falling edge. The window at the other corners is not measured yet (signoff/pending, capture_edge). After
+leaving power-down near the bottom of full scale, OVR can stay high with the rail in range until the low hold is
+released (signoff/pending, wakeup).
 
 ## Power-down and wake-up
 

@@ -296,7 +296,19 @@ header (96 um each) carried the core's 1.48 mA. The block runs all sit on VDD it
 sums of the bank are 95 to 106 ps longer and the ring period with path 0 171 ps longer than at 1.2 V
 (scratch runs of the phase deck and of the ring block at tt), about 4 ps of period a mV, which with the A
 wire loads accounts for the codes above. A 10 pF capacitor on PB cut PB's ripple from 66 to 39 mV and moved
-the codes by less than half a code, so PB was not the cause. The header is now 768 um each.
+the codes by less than half a code, so PB was not the cause. The header is now 384 um each (768 um leaked
+1.39 uA in power-down at ff, over the 1 uA row).
+
+**The documents said more than the closed macro shows.** README and design.md said the banks sit within 1.1 ps
+of their goals and that the macro lands on its placed levels at 0.96 and 1.08 V. A run of the closed ring with
+each SEL path held in turn (issue 20, on commit b8322ca; not repeated in this tree) shows the period step from
+path 6 to 7, where the cells move from taps B0 and B2 to B0 and B4, at about three times its neighbours and the
+step from 18 to 19 at about a quarter. The placement's phase runs drive RING at T with no mux path, and the
+model takes its delays from the same kind of run, so neither sees it. The same issue's macro run left
+power-down at 0.96 V and held code 0 with OVR past 250 ns, into the wakeup row's window; benches/dc_points.py
+solves its operating point with PD low and presets the synchroniser, so none of its runs goes through a
+wake-up. The macro's mean code at 1.2 V lay several codes below the model's. The documents and
+signoff/pending now say this; a closed-ring step bench, the wakeup bench and dc_five are not built.
 
 ## Comparator
 
