@@ -16,10 +16,9 @@ import shutil
 import subprocess
 import sys
 import time
-import warnings
 
 import numpy as np
-from scipy.optimize import OptimizeWarning, curve_fit
+from scipy.optimize import curve_fit
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
@@ -35,12 +34,14 @@ MODEL_SOURCES = [ROOT / "model" / "sigvtm_model.sv", ROOT / "model" / "sigvtm_mo
 T_PS = simlib.T_CLK * 1e12
 JOBS = 2
 
-# Ring points. VDIV leaves its operating point and settles with a time constant of about 18 ns, which
-# moved the mean period over 20 to 64 ns about 45 ps below the settled one at 1.2 V. Each run is fitted
-# with an exponential settling instead and its final period kept, which came within 4 ps of a 120 ns run.
+# Ring points. VDIV leaves its operating point and settles over tens of ns, first with about 18 ns and
+# then with a slower creep. An exponential fitted to a 56 ns run read the period 12.6 ps long at 1.1 V
+# against a 160 ns run (build/ringcheck), so the runs last 160 ns and the period is read from 100 ns on,
+# as benches/ring_curve.py does.
 RING_VOLTS = np.round(np.linspace(0.90, 1.50, 4), 3)
 TABLE_VOLTS = np.round(np.arange(0.90, 1.5005, 0.01), 3)
-RING_NS, RING_FIT_FROM_NS = 56, 4
+RING_NS, RING_FROM_NS = 160, 100
+RING_DRIFT_PS = 3.0
 NOISE_VRAIL = 1.2
 
 # model runs
@@ -70,28 +71,21 @@ def timed(function, *args):
 
 
 def settled_period(time_s, wave, vdd, from_s):
-    """Final period in ps of a ring that settles exponentially, from its rising edges after from_s."""
+    """Mean period in ps of a settled ring, from its rising edges after from_s.
+
+    The two halves of the window must agree within RING_DRIFT_PS, or the ring is still settling.
+    """
     rises = ring_block.edges(np.asarray(time_s), np.asarray(wave), vdd / 2, True)
     rises = rises[rises > from_s]
-    if len(rises) < 8:
-        raise BenchError(f"the ring ran only {len(rises) - 1} periods after {from_s * 1e9:.0f} ns")
-    periods = np.diff(rises) * 1e12
-    times = rises[1:] * 1e9
-
-    def settling(t, final, step, tau):
-        return final - step * np.exp(-t / tau)
-
-    try:
-        with warnings.catch_warnings():
-            warnings.simplefilter("ignore", OptimizeWarning)
-            (final, step, tau), _ = curve_fit(settling, times, periods,
-                                              p0=[periods[-1], periods[-1] - periods[0], 15.0], maxfev=20000)
-    except RuntimeError:
-        raise BenchError("the ring's settling does not fit an exponential") from None
-    settled = abs(step) < 1.0 or 0 < tau < times[-1]
-    if not settled or abs(final - periods[-1]) > 0.2 * periods[-1]:
-        raise BenchError(f"the ring's settling fit is implausible (tau {tau:.1f} ns, final {final:.1f} ps)")
-    return float(final)
+    if len(rises) < 9:
+        raise BenchError(f"the ring ran only {max(len(rises) - 1, 0)} periods after {from_s * 1e9:.0f} ns")
+    middle = len(rises) // 2
+    first = (rises[middle] - rises[0]) / middle * 1e12
+    second = (rises[-1] - rises[middle]) / (len(rises) - 1 - middle) * 1e12
+    if abs(second - first) > RING_DRIFT_PS:
+        raise BenchError(f"the ring is still settling after {from_s * 1e9:.0f} ns "
+                         f"({first:.1f} then {second:.1f} ps)")
+    return float((rises[-1] - rises[0]) / (len(rises) - 1) * 1e12)
 
 
 def ring_deck(corner, vrail, vctl):
@@ -106,7 +100,7 @@ def ring_point(corner, vdd, vctl, work, vrail):
     folder = pathlib.Path(work) / f"ring_{vrail:.3f}"
     simlib.run_deck(folder, ring_deck(corner, vrail, vctl))
     time_s, values = read_wrdata(folder / "ring.txt", 1, min_rows=100)
-    return settled_period(time_s, values[:, 0], vdd, RING_FIT_FROM_NS * 1e-9)
+    return settled_period(time_s, values[:, 0], vdd, RING_FROM_NS * 1e-9)
 
 
 def pass_delays(time_s, values, vdd, start_s):

@@ -85,32 +85,49 @@ def test_ring_deck_without_wire_loads_fails(monkeypatch):
 
 # settled period
 
-def settling_ring(final_ps, step_ps, tau_ns, stop_ns=56.0):
-    """RING rising edges of a ring whose period settles exponentially, as a 0 to VDD wave."""
+def settling_ring(final_ps, steps, stop_ns=model.RING_NS):
+    """RING of a ring whose period settles as a sum of exponentials, steps being (ps, tau in ns)."""
     edges, now = [], 1e-9
     while now < stop_ns * 1e-9:
         edges.append((now, True))
-        period = (final_ps - step_ps * np.exp(-now * 1e9 / tau_ns)) * 1e-12
+        period = (final_ps - sum(step * np.exp(-now * 1e9 / tau) for step, tau in steps)) * 1e-12
         edges.append((now + period / 2, False))
         now += period
     time = np.arange(0, stop_ns * 1e-9, 2e-12)
     return time, square(time, edges)
 
 
+def read(time, wave):
+    return model.settled_period(time, wave, VDD, model.RING_FROM_NS * 1e-9)
+
+
 def test_settled_period_is_the_final_one():
-    time, wave = settling_ring(3650.0, 400.0, 18.0)
-    assert model.settled_period(time, wave, VDD, 4e-9) == pytest.approx(3650.0, abs=1.0)
+    time, wave = settling_ring(3650.0, [(400.0, 18.0)])
+    assert read(time, wave) == pytest.approx(3650.0, abs=1.0)
+
+
+def test_settled_period_after_a_slow_creep():
+    # VDIV's fast settling and a slower creep; one exponential fitted to the first 56 ns of this wave
+    # reads the period 4.7 ps short
+    time, wave = settling_ring(3677.0, [(250.0, 12.0), (60.0, 25.0)])
+    assert read(time, wave) == pytest.approx(3677.0, abs=1.0)
 
 
 def test_settled_period_of_a_steady_ring():
-    time, wave = settling_ring(3500.0, 0.0, 18.0)
-    assert model.settled_period(time, wave, VDD, 4e-9) == pytest.approx(3500.0, abs=0.5)
+    time, wave = settling_ring(3500.0, [])
+    assert read(time, wave) == pytest.approx(3500.0, abs=0.5)
+
+
+def test_settled_period_refuses_a_ring_still_settling():
+    time, wave = settling_ring(3650.0, [(400.0, 60.0)])
+    with pytest.raises(model.BenchError, match="still settling"):
+        read(time, wave)
 
 
 def test_settled_period_needs_periods():
-    time, wave = settling_ring(3650.0, 400.0, 18.0, stop_ns=20.0)
+    time, wave = settling_ring(3650.0, [(400.0, 18.0)], stop_ns=120.0)
     with pytest.raises(model.BenchError):
-        model.settled_period(time, wave, VDD, 4e-9)
+        read(time, wave)
 
 
 # ring table
