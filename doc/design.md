@@ -174,8 +174,8 @@ it, so a_rise is the delay from RING's fall to A's fall.
 benches/model.py fills in every parameter from schematic block runs at the corner under test: the lock's
 VCTL, the ring's period with path 0 at four rail voltages, the rise and fall RING-to-A delay of every
 feedback code and the threshold times of the committed banks. The ring's VDIV settles with a time
-constant of about 18 ns, so each ring run is fitted with an exponential and its final period is kept, and
-the four points are fitted with a hyperbola. The ring's own period is that curve less path 0's two
+constant of about 18 ns and then creeps more slowly, so each ring run lasts 160 ns and its period is read
+from 100 ns on, and the four points are fitted with a hyperbola. The ring's own period is that curve less path 0's two
 passes (2975 ps at typical). The jitter is an estimate from .noise of the sampler's mirror current,
 since ngspice has no periodic noise analysis, and comes out at 1.45 ps rms a period at typical.
 
@@ -183,6 +183,43 @@ The bench prints `sndr_db` from a -3 dBFS tone at 99.6 kHz over 131072 cycles, m
 measure.spectrum in 1 MHz, and the mean codes at 0.96, 1.08, 1.20, 1.32 and 1.44 V as `code_0960` to
 `code_1440` for the agreement with dc_five. A stream that never leaves one code has no SNDR, and the bench
 then fails.
+
+### Where the SNDR goes
+
+At typical the bench gives 37.50 dB (`benches/model.py --work build/model160` on commit ec67875, seed
+20251). `model/budget.py` reruns the same tone on that run's parameters with one departure from ideal at a
+time (build/budget160). The static INL is the best fit over 49 inputs of the mean code that the levels and the
+ring curve give.
+
+| Case | SNDR (dB) | Harmonics 2 to 10 (dBc) | Static INL (% FS) |
+|---|---|---|---|
+| straight ring, evenly spaced levels, ideal thresholds, g = 1 | 81.58 | -86.5 | 0 |
+| the same with g = 0.7 | 74.08 | -75.2 | 0 |
+| model ring, levels placed on it, ideal thresholds, g = 0.7 | 71.04 | -71.7 | 0.03 |
+| the same with the jitter estimate (1.45 ps rms) | 55.57 | -63.1 | 0.03 |
+| model ring, levels at the placement's goals, ideal thresholds | 37.63 | -37.6 | 1.19 |
+| measured levels, ideal thresholds | 37.65 | -37.7 | 1.19 |
+| measured levels, ideal thresholds, g = 1.25 | 38.24 | -38.3 | 1.19 |
+| measured levels and thresholds, jitter (the bench) | 37.50 | -37.6 | 1.19 |
+| levels off the model ring by 0.25 of the goals' error, jitter | 46.93 | -47.4 | 0.34 |
+| the same with 0.15 of the error | 50.24 | -51.4 | 0.21 |
+
+The loop itself behaves as a first-order loop should. The textbook figure for 20 codes over full scale at an
+oversampling ratio of 128 is 82.8 dB (79.7 dB with g = 0.7), and the ideal runs come within 1 to 6 dB of it.
+The thresholds, their placement errors and g move the result by under 0.6 dB, and the jitter estimate alone
+allows about 56 dB. Nearly all of the loss is distortion, because the levels are not placed on the ring that
+the committed banks make. They were placed on doc/ring_curve.csv, which was run with the bank before the
+present one and is read between its 25 mV points by linear interpolation. After gain and offset are removed
+the level sums lie 1.9 ps rms (4.9 ps at worst) off the model's ring curve. The curve's points scatter about
+2.5 ps rms around a hyperbola, and we read this as the simulator's error rather than the ring's, since one
+160 ns run at 1.3 V moved by 3 ps when VCTL changed by 2 uV.
+
+48 dB needs the harmonics below about -49 dBc, which the runs put at a fifth of the present error, about
+0.4 ps rms against the ring's own curve (a static INL near 0.25% FS). That is a placement change, not a
+loop change. The ring curve must be run on the committed banks and the levels placed on a smooth fit of it,
+repeated until the curve stops moving by more than about 0.5 ps. Note that the model's own curve rests on
+four points with a 3 ps rms hyperbola residual, so its verdict near 48 dB is no finer than that. The model
+also takes its delays from phase runs at T, so it does not see the closed-ring step at path 6 to 7.
 
 ## Departures from the plan
 

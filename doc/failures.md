@@ -322,3 +322,20 @@ winning side without a discharge path. An always-on nmos bridge between the inte
 the last imbalance. A pmos equalizer gated by the clock leaves about 1 ps.
 
 **A 2 um input pair kicked D/DB by up to 245 mV.** The pair is 1 um now, about 0.1 V of kickback.
+
+## Model
+
+**The model bench read its ring points before VDIV had settled.** benches/model.py ran each ring point for
+56 ns and fitted one exponential to the periods, but VDIV settles with about 18 ns and then creeps more
+slowly. At 1.1 V the fit read 3689.8 ps where a 160 ns run read 3677.2 ps from 100 ns on (build/ringcheck,
+tt). The bench now runs 160 ns, reads from 100 ns on, and fails if the two halves of that window differ by
+more than 3 ps. On settled points the model gives 37.50 dB instead of 39.87 dB at typical (build/model160).
+
+**The model's SNDR at typical is 37.50 dB against 48 (open).** With levels placed on the model's own ring
+the same loop gives 71.0 dB, and 55.6 dB with the jitter estimate, while the thresholds and g move it by
+under 0.6 dB (model/budget.py, build/budget160). The loss is harmonic distortion from the feedback levels,
+which were placed on doc/ring_curve.csv. That curve was run with the previous bank, and it is read between
+its points by linear interpolation, so the points' simulator scatter of about 2.5 ps rms goes into the
+levels. After gain and offset the level sums lie 1.9 ps rms off the committed ring, and 48 dB needs about
+0.4 ps rms. The fix is in the placement: a ring curve on the committed banks, levels on a smooth fit of it,
+and a repeat until the curve stops moving. It is not made yet.
