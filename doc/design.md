@@ -211,14 +211,17 @@ allows about 56 dB. Nearly all of the loss is distortion, because the levels are
 the committed banks make. They were placed on doc/ring_curve.csv, which was run with the bank before the
 present one and is read between its 25 mV points by linear interpolation. After gain and offset are removed
 the level sums lie 1.9 ps rms (4.9 ps at worst) off the model's ring curve. The curve's points scatter about
-2.5 ps rms around a hyperbola, and we read this as the simulator's error rather than the ring's, since one
-160 ns run at 1.3 V moved by 3 ps when VCTL changed by 2 uV.
+2.5 ps rms around a hyperbola, and this is the simulator's error rather than the ring's. One 160 ns run at
+1.3 V moved by 3 ps when VCTL changed by 2 uV, and at 1.35 and 1.375 V a reltol of 1e-4 instead of the 1e-3
+of every block run shortened the period by 12.5 and 18.4 ps and took the step between the two points from
+7.6 to 13.5 ps, where the model's hyperbola has 12.6 ps (build/ringcheck).
 
 48 dB needs the harmonics below about -49 dBc, which the runs put at a fifth of the present error, about
 0.4 ps rms against the ring's own curve (a static INL near 0.25% FS). That is a placement change, not a
-loop change. The ring curve must be run on the committed banks and the levels placed on a smooth fit of it,
+loop change. The ring curve must be run on the committed banks, with a reltol of 1e-4 or with enough points
+for a smooth fit to average the scatter, and the levels placed on that fit rather than on the raw points,
 repeated until the curve stops moving by more than about 0.5 ps. Note that the model's own curve rests on
-four points with a 3 ps rms hyperbola residual, so its verdict near 48 dB is no finer than that. The model
+four points at reltol 1e-3 with a 3 ps rms hyperbola residual, so its verdict near 48 dB is no finer than that. The model
 also takes its delays from phase runs at T, so it does not see the closed-ring step at path 6 to 7.
 
 ## Departures from the plan

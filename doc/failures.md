@@ -336,6 +336,8 @@ the same loop gives 71.0 dB, and 55.6 dB with the jitter estimate, while the thr
 under 0.6 dB (model/budget.py, build/budget160). The loss is harmonic distortion from the feedback levels,
 which were placed on doc/ring_curve.csv. That curve was run with the previous bank, and it is read between
 its points by linear interpolation, so the points' simulator scatter of about 2.5 ps rms goes into the
-levels. After gain and offset the level sums lie 1.9 ps rms off the committed ring, and 48 dB needs about
-0.4 ps rms. The fix is in the placement: a ring curve on the committed banks, levels on a smooth fit of it,
-and a repeat until the curve stops moving. It is not made yet.
+levels (at 1.35 and 1.375 V, reltol 1e-4 moved the period by 12.5 and 18.4 ps against 1e-3, build/ringcheck).
+After gain and offset the level sums lie 1.9 ps rms off the committed ring, and 48 dB needs about 0.4 ps rms.
+The fix is in the placement: a ring curve on the committed banks at reltol 1e-4 or with enough points to
+average the scatter, levels on a smooth fit of it, and a repeat until the curve stops moving. It is not made
+yet.
