@@ -175,8 +175,8 @@ benches/model.py fills in every parameter from schematic block runs at the corne
 VCTL, the ring's period with path 0 at four rail voltages, the rise and fall RING-to-A delay of every
 feedback code and the threshold times of the committed banks. The ring's VDIV settles with a time
 constant of about 18 ns and then creeps more slowly, so each ring run lasts 160 ns and its period is read
-from 100 ns on, and the four points are fitted with a hyperbola. The ring's own period is that curve less path 0's two
-passes (2975 ps at typical). The jitter is an estimate from .noise of the sampler's mirror current,
+from 100 ns on, and the four points are fitted with a hyperbola. The ring's own period is that curve less
+path 0's two passes (2868 ps at typical in build/model160). The jitter is an estimate from .noise of the sampler's mirror current,
 since ngspice has no periodic noise analysis, and comes out at 1.45 ps rms a period at typical.
 
 The bench prints `sndr_db` from a -3 dBFS tone at 99.6 kHz over 131072 cycles, measured by
@@ -221,8 +221,9 @@ of every block run shortened the period by 12.5 and 18.4 ps and took the step be
 loop change. The ring curve must be run on the committed banks, with a reltol of 1e-4 or with enough points
 for a smooth fit to average the scatter, and the levels placed on that fit rather than on the raw points,
 repeated until the curve stops moving by more than about 0.5 ps. Note that the model's own curve rests on
-four points at reltol 1e-3 with a 3 ps rms hyperbola residual, so its verdict near 48 dB is no finer than that. The model
-also takes its delays from phase runs at T, so it does not see the closed-ring step at path 6 to 7.
+four points at reltol 1e-3 with a 3 ps rms hyperbola residual, so its verdict near 48 dB is no finer than
+that. The model also takes its delays from phase runs at T, so it does not see the closed-ring step at
+path 6 to 7.
 
 ## Departures from the plan
 
