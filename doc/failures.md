@@ -111,6 +111,18 @@ line or starves those levels.
 (tt, ss, ff) because RING carries five drains driven through a stack. benches/sampler.py now models that
 driver; its recorded figures predate it.
 
+**Starving the RING driver's fall took only 34 ps off the slow corner's drift (attempt 2).** The period of path
+0 at 1.2 V moved +863 and -431 ps at ss and ff against typical on the present cells (benches/ring_segments.py,
+build/seg0 of the drift branch). A 16u/1u NB starver under the tri-state's pull-down, as in a ring stage, gave
++829 and -405 ps, and a tri-state twice as wide +925 ps, worse, because the group node then carries twice the
+gate (scratch copies of the cells, same bench). Starving does not make a cell track the lock. Only the
+replica's own stage does: S2 to S7 move +11% and -1% of their 992 ps, while the tap buffer, interpolator, path
+gate and driver, 1304 ps at tt, move +38% and -20% (the starved interpolator alone +30% and -12%). Neither
+change is kept. The third attempt matches the replica's make-up to the ring's, with copies of the tap buffer,
+interpolator, path gate and driver in the replica line. A first estimate from this split, not run yet, asks for
+about three copies and a lock current range near 3:1 instead of 1.5:1, which reopens the harmonic-lock case of
+DR20.
+
 ## Loop timing and logic
 
 **A ring-clocked 24-bit register with its decode needed 700 devices and missed the slow corner by 1.7 ns.** A

@@ -38,3 +38,22 @@ at ss and -27 ps at ff. The replica itself sits 4.2% slow at ss and 2.5% fast at
 is the lock's static error. With this drift the corners need about 1392 ps of level range (ss) against a typical
 span of 367 ps, so the banks are placed over the typical range for now, and the range, N and the sampler's A and
 V0 at each corner are not set from these curves yet (signoff/pending, ring_drift and level_range).
+
+On the present cells (the placed banks with their tap fill, commit f61e928), `benches/ring_segments.py` splits
+the period of path 0 at 1.2 V the same way, both edges summed, in ps:
+
+| Segment | tt_1v20_27 | ss_1v08_m20 | ff_1v32_105 |
+|---|---|---|---|
+| S1 | 617 | 784 | 533 |
+| S2 and S3 | 361 | 427 | 354 |
+| S4 | 680 | 762 | 604 |
+| S5 to S7 | 631 | 678 | 632 |
+| tap buffer | 338 | 385 | 289 |
+| interpolator | 469 | 608 | 413 |
+| path gate | 162 | 259 | 111 |
+| RING driver | 335 | 553 | 228 |
+| period | 3595 | 4457 | 3164 |
+
+Only the stages that are the replica's own cell (S2 to S7) follow the lock. The second attempt on the drift
+and its results are in doc/failures.md.
+
