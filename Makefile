@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 export SIGVTM_JOBS = $(JOBS)
 
-.PHONY: test unit signoff demo ring-curve levels thresholds lock-bench decode-bench overrange-bench sadff-bench dr2 logic-bench flow clean
+.PHONY: test unit signoff demo ring-curve ring-segments levels thresholds lock-bench decode-bench overrange-bench sadff-bench dr2 logic-bench flow clean
 
 # the test command that CI runs
 test: unit signoff
@@ -24,6 +24,9 @@ demo:
 # block runs behind the design, with their results recorded in doc/
 ring-curve:
 	$(PYTHON) benches/ring_curve.py
+
+ring-segments:
+	$(PYTHON) benches/ring_segments.py
 
 levels:
 	$(PYTHON) cells/place_levels.py range
