@@ -71,8 +71,11 @@ cring ring 0 10f
 """
 
 
-def deck(corner, vrail, code, vctl, stop_ns=160, tmax_ps=50, seed=None):
-    """Deck of the ring running with path `code` selected and VCTL held; writes RING's waveform to ring.txt."""
+def deck(corner, vrail, code, vctl, stop_ns=160, tmax_ps=50, seed=None, bank=None):
+    """Deck of the ring running with path `code` selected and VCTL held; writes RING's waveform to ring.txt.
+
+    bank is the text of a feedback bank to run instead of the committed one.
+    """
     select = []
     for path in range(25):
         on = "vdd" if path == code else "0"
@@ -84,7 +87,8 @@ def deck(corner, vrail, code, vctl, stop_ns=160, tmax_ps=50, seed=None):
     selbs = " ".join(f"sb{path}" for path in range(25))
     return f"""ring block, path {code}, VRAIL {vrail} V
 {simlib.header(corner, seed, vrail)}
-{simlib.netlist_text(RING_LEAVES, ["sigvtm_fbank"])}
+{simlib.netlist_text(RING_LEAVES, [] if bank else ["sigvtm_fbank"])}
+{bank or ""}
 vdd vdd 0 {{vdd}}
 * rail through 10 ohm of package and board
 vrail rsrc 0 {{vrail}}

@@ -2,7 +2,7 @@
 """Places the feedback levels and thresholds along the typical ring curve and predicts INL and gain at the corners.
 
     python3 cells/place_levels.py range        level range and count, from doc/ring_curve.csv
-    python3 cells/place_levels.py feedback     feedback interpolator weights, from runs of the feedback bank
+    python3 cells/place_levels.py feedback     feedback interpolator weights, from phase runs checked in the closed ring
     python3 cells/place_levels.py thresholds   threshold interpolator weights, from runs of the threshold chain
     python3 cells/place_levels.py predict      INL and gain at the five dc_five inputs, from each corner's curve
 
@@ -52,6 +52,11 @@ TOTALS = {"n": 1e-6, "p": 1e-6, "sn": 4e-6, "sp": 8e-6}
 # Only D's rise is compared, but D must be back at ground before the next rise. With the 10 fF on D and
 # the feedback cells' nmos starvers, D was still at 0.2 to 0.3 V at the last taps when the next edge came.
 THRESHOLD_TOTALS = dict(TOTALS, sn=6e-6)
+# Closed-ring check of the feedback bank. VDIV settles with about 18 ns after RUN, and reading from 80 ns put
+# the period within 0.5 ps of a window from 100 ns on paths 5 to 8.
+CLOSED_VRAIL = 1.2
+CLOSED_STOP_NS, CLOSED_SETTLE_NS = 120, 80
+CLOSED_TOLERANCE_PS = 1.5
 GRID = 5e-9
 MIN_WIDTH = 0.15e-6
 
@@ -230,16 +235,14 @@ def level_range(corners=None, count=None, drift_pct=DRIFT_PCT):
         step = (highest - lowest) / inner
     levels = inner + 1 + 2 * SPARE_CODES
     first = lowest - SPARE_CODES * step
-    # the lock's VCTL at typical, which every bank run holds, then path 0 of the bank the curves were run with
+    # the lock's VCTL at typical, which every bank run holds
     vctl = ring_block.locked_vctl(CORNER, HERE.parent / "build" / "place_levels" / "lock")
     save(vctl_v=vctl)
-    reference = float(measure_feedback(HERE.parent / "build" / "place_levels", "reference", None)[0])
-    print(f"path 0 of the curves' bank: {reference:.1f} ps of RING-to-A delay, both edges")
     for name, (low, high) in ends.items():
         print(f"{name}: full scale is {low:.4f} to {high:.4f} V typical-equivalent")
     print(f"level range {first:.4f} to {first + (levels - 1) * step:.4f} V, {levels} levels, "
           f"{step * 1000:.1f} mV a code, {(HIGH - LOW) / step:.1f} codes over full scale at typical")
-    save(range_first_v=first, range_step_v=step, levels=levels, range_drift_pct=drift_pct, curve_reference_ps=reference,
+    save(range_first_v=first, range_step_v=step, levels=levels, range_drift_pct=drift_pct,
          corner_ends=[list(ends[n]) for n in curves],
          corner_names=list(curves))
     return first, step, levels
@@ -251,22 +254,45 @@ def bank_size(text):
     return sum(1 for line in text.splitlines() if re.match(r"xf\d", line))
 
 
-def phase_deck(cells, corner=CORNER, vrail=1.2, vctl=None):
-    """Feedback bank on the real ring, with RING driven at T: RING to every A output, both edges.
+PATH_LOAD = """* One selected mux path: the gate onto its group node, the group's four other gates off, the group's hold
+* device off, the enabled RING driver and the four idle drivers on the output. The selected path adds 81 to
+* 124 ps to a period against an unselected output, and more for the slower Y ramp of a span-2 cell, so
+* every output is taken through a copy of it.
+.subckt path_load A R VDD VSS
+xon A VDD VSS G VDD VSS sigvtm_tgate
+xoff1 VDD VSS VDD G VDD VSS sigvtm_tgate
+xoff2 VDD VSS VDD G VDD VSS sigvtm_tgate
+xoff3 VDD VSS VDD G VDD VSS sigvtm_tgate
+xoff4 VDD VSS VDD G VDD VSS sigvtm_tgate
+xhold G VDD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xdrive G VDD VSS R VDD VSS mux_tristate
+xidle1 VDD VSS VDD R VDD VSS mux_tristate
+xidle2 VDD VSS VDD R VDD VSS mux_tristate
+xidle3 VDD VSS VDD R VDD VSS mux_tristate
+xidle4 VDD VSS VDD R VDD VSS mux_tristate
+* RING's wire and the sampler's and steering gates on RING
+cring R VSS 20f
+.ends path_load
+"""
 
-    No mux path is selected. A selected output drives the whole mux node and reads about 120 ps an edge
-    later, which every code sees alike in the loop, so every output (and the curve's reference path) is
-    taken unloaded. With no cells the committed bank is run as it stands. The bank goes into the deck
-    itself, since the runs of a sweep go in parallel.
+
+def phase_deck(cells, corner=CORNER, vrail=1.2, vctl=None):
+    """Feedback bank on the real ring, with RING driven at T: RING to the end of every output's own mux path, both edges.
+
+    Each A drives a copy of a selected mux path (PATH_LOAD), so the sums carry the load that the loop puts on
+    the selected output. RING's own driver and edge differ from the loop's, which the closed-ring offsets take
+    up. With no cells the committed bank is run as it stands. The bank goes into the deck itself, since the
+    runs of a sweep go in parallel.
     """
     bank = (HERE / "sigvtm_fbank.sp").read_text() if cells is None else fbank_text(cells)
     codes = bank_size(bank)
     phases = " ".join(f"a{code}" for code in range(codes))
-    select = "\n".join(f"vs{code} s{code} 0 0\nvsb{code} sb{code} 0 {{vdd}}" for code in range(codes))
+    paths = "\n".join(f"xpath{code} a{code} r{code} vdd 0 path_load" for code in range(codes))
     return f"""feedback phases
 {simlib.header(corner, None, vrail)}
 {simlib.netlist_text(ring_block.RING_LEAVES, [])}
 {bank}
+{PATH_LOAD}
 vdd vdd 0 {{vdd}}
 vrail rsrc 0 {{vrail}}
 rrail rsrc vrail 10
@@ -281,26 +307,25 @@ xdp ring c0 vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68
 xdn ring c0 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xring ring run vdiv nb pb b0 b2 b4 b6 b8 b10 rck vdd 0 sigvtm_ring
 xbank b0 b2 b4 b6 b8 b10 {phases} nb pb vdd 0 sigvtm_fbank
-xmux {phases} {" ".join(f"s{c}" for c in range(codes))} {" ".join(f"sb{c}" for c in range(codes))} mout vdd 0 sigvtm_mux
-cmout mout 0 10f
-{select}
+{paths}
 {ring_block.wire_loads("A", "a")}
 {ring_block.LOADS}
 .option method=gear reltol=1e-3
 .tran 20p {10 * T_PS / 1000 + 2:.3f}n 0 10p
 .control
 run
-wrdata phases.txt v(ring) {" ".join(f"v(a{code})" for code in range(codes))}
+wrdata phases.txt v(ring) {" ".join(f"v(r{code})" for code in range(codes))}
 .endc
 .end
 """
 
 
 def edge_delays(time, values, vdd, start_s, outputs):
-    """Mean delay from each RING edge to the same edge of every output, rising and falling summed.
+    """Mean delay from each RING edge to the opposite edge of every path output, rising and falling summed.
 
-    RING to A is non-inverting (seven ring stages, a tap buffer, the interpolator and its buffer), and A
-    crosses once each way a period, so matching like edges stays unambiguous up to a whole period.
+    RING to the path output is inverting (seven ring stages, a tap buffer, the interpolator and its buffer,
+    the path gate and the RING driver), so it closes the loop. Every output crosses once each way a period,
+    so matching the edges stays unambiguous up to a whole period.
     """
     ring = values[:, 0]
     total = []
@@ -310,7 +335,7 @@ def edge_delays(time, values, vdd, start_s, outputs):
         for rising in (True, False):
             starts = ring_block.edges(time, ring, vdd / 2, rising)
             starts = starts[starts > start_s][:-1]
-            crossings = ring_block.edges(time, wave, vdd / 2, rising)
+            crossings = ring_block.edges(time, wave, vdd / 2, not rising)
             if len(starts) < 3:
                 raise simlib.SimError("too few RING edges in the phase run")
             following = np.searchsorted(crossings, starts)
@@ -328,6 +353,63 @@ def measure_feedback(work, name, cells, corner=CORNER, vctl=None):
     codes = len(cells) if cells is not None else bank_size((HERE / "sigvtm_fbank.sp").read_text())
     time, values = read_wrdata(folder / "phases.txt", codes + 1, min_rows=100)
     return edge_delays(time, values, simlib.corners()[corner]["vdd"], 4 * simlib.T_CLK, codes)
+
+
+# closed ring
+
+def _closed_run(job):
+    folder, code, bank, vctl = job
+    simlib.run_deck(folder, ring_block.deck(CORNER, CLOSED_VRAIL, code, vctl, stop_ns=CLOSED_STOP_NS, bank=bank))
+    return ring_block.period(pathlib.Path(folder), simlib.corners()[CORNER]["vdd"], CLOSED_SETTLE_NS)[0] * 1e12
+
+
+def measure_closed(work, name, cells, paths):
+    """Closed-ring period of each path in `paths` at CLOSED_VRAIL, in ps: ring, bank and mux with the path selected."""
+    bank = fbank_text(cells) if cells is not None else None
+    vctl = load()["vctl_v"]
+    jobs = [(str(pathlib.Path(work) / name / f"path{code}"), code, bank, vctl) for code in paths]
+    return np.array(simlib.parallel(_closed_run, jobs))
+
+
+def closed_goal(data):
+    """Closed-ring period that each path needs at CLOSED_VRAIL, so that level n balances at its own voltage.
+
+    Path n balances where its period is T, and every path's period follows the ring curve, so at
+    CLOSED_VRAIL it must read T plus the curve's fall from the level's voltage.
+    """
+    volts, curves = read_curves()
+    first, step, levels = data["range_first_v"], data["range_step_v"], int(data["levels"])
+    level_volts = first + step * np.arange(levels)
+    if level_volts[0] < volts[0] or level_volts[-1] > volts[-1]:
+        raise PlacementError(f"levels span {level_volts[0]:.3f} to {level_volts[-1]:.3f} V, "
+                             f"beyond the ring curve's {volts[0]:.2f} to {volts[-1]:.2f} V")
+    curve = curves[CORNER]
+    return T_PS + float(np.interp(CLOSED_VRAIL, volts, curve)) - np.interp(level_volts, volts, curve), level_volts
+
+
+def _seed_run(job):
+    if job[0] == "phase":
+        return measure_feedback(job[1], "seed_phase", None)
+    return _closed_run(job[1:])
+
+
+def seed_offsets(work, goal):
+    """Closed-ring period less the phase run's sum, from the committed bank's first, middle and last paths.
+
+    The closed ring reads about 10% less period change than the phase runs, so the offset is taken linear in
+    the period and read off at each path's goal for the first round.
+    """
+    levels = len(goal)
+    paths = [0, levels // 2, levels - 1]
+    vctl = load()["vctl_v"]
+    jobs = [("phase", work)] + [("closed", str(pathlib.Path(work) / "seed_closed" / f"path{code}"), code, None, vctl)
+                                for code in paths]
+    phase, *periods = simlib.parallel(_seed_run, jobs)
+    periods = np.array(periods)
+    offsets = periods - phase[paths]
+    print("seed offsets: " + ", ".join(f"path {p} {o:.1f} ps at {q:.1f} ps" for p, o, q in zip(paths, offsets, periods)),
+          flush=True)
+    return np.interp(goal, periods, offsets)
 
 
 # thresholds
@@ -435,7 +517,7 @@ def first_guess(tables, goal):
     return cells
 
 
-def place(measure, work, goal, taps, tolerance, label, rounds):
+def place(measure, work, goal, taps, tolerance, label, rounds, tables=None):
     """Cells that meet goal: shapes and first weights from the sweep's tables, then corrected on the bank itself.
 
     Every tap drives the same load in the sweep and in the bank, so the bank reads close to the tables.
@@ -443,7 +525,7 @@ def place(measure, work, goal, taps, tolerance, label, rounds):
     whose shifted target leaves its shape's reach takes the shape that holds it. A round whose worst error
     grows halves the step of the next.
     """
-    tables = sweep(measure, work, taps, len(goal))
+    tables = tables or sweep(measure, work, taps, len(goal))
     cells = first_guess(tables, goal)
     step, worst = 1.0, None
     for round_number in range(rounds):
@@ -478,37 +560,63 @@ def place(measure, work, goal, taps, tolerance, label, rounds):
         code = int(np.argmin(order > 0)) + 1
         raise PlacementError(f"{label}: code {code} is not later than code {code - 1} "
                              f"({got[code]:.1f} against {got[code - 1]:.1f} ps)")
-    return cells, got, error
+    return cells, got, error, tables
 
 
-def feedback_goal(data):
-    """Sum of the RING-to-A delays that each level needs, so that level n balances at its voltage."""
-    volts, curves = read_curves()
-    first, step, levels = data["range_first_v"], data["range_step_v"], int(data["levels"])
-    reference = data["curve_reference_ps"]
-    level_volts = first + step * np.arange(levels)
-    if level_volts[0] < volts[0] or level_volts[-1] > volts[-1]:
-        raise PlacementError(f"levels span {level_volts[0]:.3f} to {level_volts[-1]:.3f} V, "
-                             f"beyond the ring curve's {volts[0]:.2f} to {volts[-1]:.2f} V")
-    ring = np.interp(level_volts, volts, curves[CORNER])
-    # the curve was run with path 0 of the bank of its day, whose delay sum was the reference
-    return T_PS - (ring - reference), level_volts
+def adopt(record, level_volts):
+    """Writes a closed round's cells as the bank, with its phase and closed-ring figures in levels.json."""
+    write_fbank([(int(first), int(span), weight) for first, span, weight in record["cells"]])
+    save(feedback_cells=record["cells"], feedback_ps=record["phase_ps"], feedback_goal_ps=record["phase_goal_ps"],
+         feedback_error_ps=np.subtract(record["phase_ps"], record["phase_goal_ps"]),
+         closed_goal_ps=record["closed_goal_ps"], closed_ps=record["closed_ps"],
+         closed_error_ps=record["closed_error_ps"], level_volts=level_volts)
 
 
-def feedback(work, rounds):
+def feedback(work, rounds, closed_rounds):
+    """Feedback cells placed on the phase runs against the closed-ring goal less each path's closed-ring offset.
+
+    Every closed round places the cells, runs each path in the closed ring, and takes the new offsets from
+    that run. The offsets of the last run are kept in levels.json, so running the step again continues from
+    them. A round's cells become the bank when their closed periods rise with the path and their worst error
+    beats every earlier round of the same run.
+    """
     data = load()
     if "range_first_v" not in data:
         raise PlacementError("run the range step first")
-    goal, level_volts = feedback_goal(data)
-    cells, got, error = place(measure_feedback, work, goal, len(FEEDBACK_TAPS), 0.3, "feedback", rounds)
-    write_fbank(cells)
-    save(feedback_cells=cells, feedback_ps=got, feedback_goal_ps=goal, feedback_error_ps=error,
-         level_volts=level_volts)
+    goal, level_volts = closed_goal(data)
+    levels = len(goal)
+    offsets = np.array(data["closed_offset_ps"]) if len(data.get("closed_offset_ps", [])) == levels else None
+    if offsets is None:
+        offsets = seed_offsets(work, goal)
+    tables, best = None, None
+    for closed_round in range(closed_rounds):
+        phase_goal = goal - offsets
+        cells, got, _, tables = place(measure_feedback, work, phase_goal, len(FEEDBACK_TAPS), 0.3,
+                                      f"feedback{closed_round}_", rounds, tables)
+        periods = measure_closed(work, f"closed{closed_round}", cells, range(levels))
+        closed_error = periods - goal
+        offsets = periods - got
+        worst = float(np.abs(closed_error).max())
+        print(f"closed round {closed_round}: worst {worst:.2f} ps, rms {np.sqrt(np.mean(closed_error ** 2)):.2f} ps",
+              flush=True)
+        save(closed_offset_ps=offsets)
+        record = {key: np.asarray(value).tolist() for key, value in
+                  {"cells": cells, "phase_goal_ps": phase_goal, "phase_ps": got, "closed_goal_ps": goal,
+                   "closed_ps": periods, "closed_error_ps": closed_error}.items()}
+        (work / f"closed{closed_round}" / "round.json").write_text(json.dumps(record, indent=1) + "\n")
+        if np.all(np.diff(periods) > 0) and (best is None or worst < best):
+            adopt(record, level_volts)
+            best = worst
+        if worst < CLOSED_TOLERANCE_PS:
+            return
+    raise PlacementError(f"closed-ring error {worst:.2f} ps after {closed_rounds} rounds, "
+                         + (f"bank written from the best round ({best:.2f} ps)" if best is not None
+                            else "no round's periods rose with the path, so no bank was written"))
 
 
 def threshold_goal(data):
     """Threshold times: each code's bin is its period change over g, the first threshold a quarter into the chain."""
-    levels, _ = feedback_goal(data)
+    levels, _ = closed_goal(data)
     change = np.diff(levels)
     bins = (change[:-1] + change[1:]) / 2 / G
     # threshold n separates code N-n from N-1-n, so the bins run from the top code down
@@ -526,7 +634,7 @@ def thresholds(work, rounds):
         start = float(measure_thresholds(work, "start", [(0, 1, 0.25)] + spread)[0])
         save(threshold_start_ps=start)
     goal = relative + start
-    cells, got, error = place(measure_thresholds, work, goal, len(THRESHOLD_TAPS), 1.0, "thresholds", rounds)
+    cells, got, error, _ = place(measure_thresholds, work, goal, len(THRESHOLD_TAPS), 1.0, "thresholds", rounds)
     write_tbank(cells)
     save(threshold_cells=cells, threshold_ps=got, threshold_goal_ps=goal, threshold_error_ps=error)
 
@@ -537,16 +645,17 @@ def predict():
     """Mean code at the dc_five inputs from each corner's curve through the placed levels, with INL and gain."""
     data = load()
     volts, curves = read_curves()
-    placed = np.array(data["feedback_ps"])
-    reference = data["curve_reference_ps"]
+    if "closed_ps" not in data:
+        raise PlacementError("no closed-ring periods in levels.json: run the feedback step first")
+    placed = np.array(data["closed_ps"])
+    anchor = float(np.interp(CLOSED_VRAIL, volts, curves[CORNER]))
     inputs = np.linspace(LOW, HIGH, 5)
     gains = {}
     for name, curve in curves.items():
-        # period of code n at v: the curve plus the level's delay over the reference path
+        # period of path n at v: its typical closed-ring period moved along this corner's curve
         codes = []
         for v in inputs:
-            ring = float(np.interp(v, volts, curve)) - reference
-            need = T_PS - ring
+            need = T_PS - float(np.interp(v, volts, curve)) + anchor
             if not placed[0] <= need <= placed[-1]:
                 raise PlacementError(f"{name}: {v:.2f} V needs {need:.1f} ps, outside the levels")
             codes.append(float(np.interp(need, placed, np.arange(len(placed)))))
@@ -562,18 +671,19 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("step", choices=["range", "feedback", "thresholds", "predict"])
     parser.add_argument("--work", default="build/place_levels")
-    parser.add_argument("--rounds", type=int, default=6)
+    parser.add_argument("--rounds", type=int, default=6, help="phase-run rounds of each placement")
+    parser.add_argument("--closed-rounds", type=int, default=3, help="feedback step: closed-ring rounds")
     parser.add_argument("--corners", help="range step: the corners whose curves set the range (default all)")
     parser.add_argument("--levels", type=int, help="range step: a fixed number of levels")
     parser.add_argument("--drift", type=float, default=DRIFT_PCT, help="range step: drift margin, %% of T")
     args = parser.parse_args()
     work = pathlib.Path(args.work).resolve()
-    # the banks are written only once a placement has passed
+    # the threshold bank is written only once its placement has passed, the feedback bank after its best closed round
     try:
         if args.step == "range":
             level_range(args.corners.split(",") if args.corners else None, args.levels, args.drift)
         elif args.step == "feedback":
-            feedback(work, args.rounds)
+            feedback(work, args.rounds, args.closed_rounds)
         elif args.step == "thresholds":
             thresholds(work, args.rounds)
         else:
