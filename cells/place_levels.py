@@ -276,23 +276,30 @@ cring R VSS 20f
 """
 
 
-def phase_deck(cells, corner=CORNER, vrail=1.2, vctl=None):
-    """Feedback bank on the real ring, with RING driven at T: RING to the end of every output's own mux path, both edges.
+def phase_deck(cells, corner=CORNER, vrail=1.2, vctl=None, paths=False):
+    """Feedback bank on the real ring, with RING driven at T: RING and every A output in phases.txt.
 
-    Each A drives a copy of a selected mux path (PATH_LOAD), so the sums carry the load that the loop puts on
-    the selected output. RING's own driver and edge differ from the loop's, which the closed-ring offsets take
-    up. With no cells the committed bank is run as it stands. The bank goes into the deck itself, since the
-    runs of a sweep go in parallel.
+    With paths, each A drives a copy of a selected mux path (PATH_LOAD) and paths.txt holds RING and the
+    copies' outputs instead, so the sums carry the load that the loop puts on the selected output. RING's own driver
+    and edge still differ from the loop's, which the closed-ring offsets take up. Without paths no output is
+    loaded by the mux, as benches/model.py takes them. With no cells the committed bank is run as it stands.
+    The bank goes into the deck itself, since the runs of a sweep go in parallel.
     """
     bank = (HERE / "sigvtm_fbank.sp").read_text() if cells is None else fbank_text(cells)
     codes = bank_size(bank)
     phases = " ".join(f"a{code}" for code in range(codes))
-    paths = "\n".join(f"xpath{code} a{code} r{code} vdd 0 path_load" for code in range(codes))
+    select = "\n".join(f"vs{code} s{code} 0 0\nvsb{code} sb{code} 0 {{vdd}}" for code in range(codes))
+    if paths:
+        loads = PATH_LOAD + "\n".join(f"xpath{code} a{code} r{code} vdd 0 path_load" for code in range(codes))
+        outputs = f"wrdata paths.txt v(ring) {' '.join(f'v(r{code})' for code in range(codes))}"
+    else:
+        loads = (f"xmux {phases} {' '.join(f's{c}' for c in range(codes))} {' '.join(f'sb{c}' for c in range(codes))} "
+                 f"mout vdd 0 sigvtm_mux\ncmout mout 0 10f\n{select}")
+        outputs = f"wrdata phases.txt v(ring) {' '.join(f'v(a{code})' for code in range(codes))}"
     return f"""feedback phases
 {simlib.header(corner, None, vrail)}
 {simlib.netlist_text(ring_block.RING_LEAVES, [])}
 {bank}
-{PATH_LOAD}
 vdd vdd 0 {{vdd}}
 vrail rsrc 0 {{vrail}}
 rrail rsrc vrail 10
@@ -307,14 +314,14 @@ xdp ring c0 vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68
 xdn ring c0 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xring ring run vdiv nb pb b0 b2 b4 b6 b8 b10 rck vdd 0 sigvtm_ring
 xbank b0 b2 b4 b6 b8 b10 {phases} nb pb vdd 0 sigvtm_fbank
-{paths}
+{loads}
 {ring_block.wire_loads("A", "a")}
 {ring_block.LOADS}
 .option method=gear reltol=1e-3
 .tran 20p {10 * T_PS / 1000 + 2:.3f}n 0 10p
 .control
 run
-wrdata phases.txt v(ring) {" ".join(f"v(r{code})" for code in range(codes))}
+{outputs}
 .endc
 .end
 """
@@ -347,11 +354,11 @@ def edge_delays(time, values, vdd, start_s, outputs):
 
 
 def measure_feedback(work, name, cells, corner=CORNER, vctl=None):
-    """Sum of the rise and fall delays from RING to each A output, in ps; the period change of a code is its difference."""
+    """Sum of the rise and fall delays from RING through each output's mux path copy, in ps."""
     folder = pathlib.Path(work) / name
-    simlib.run_deck(folder, phase_deck(cells, corner, vctl=vctl))
+    simlib.run_deck(folder, phase_deck(cells, corner, vctl=vctl, paths=True))
     codes = len(cells) if cells is not None else bank_size((HERE / "sigvtm_fbank.sp").read_text())
-    time, values = read_wrdata(folder / "phases.txt", codes + 1, min_rows=100)
+    time, values = read_wrdata(folder / "paths.txt", codes + 1, min_rows=100)
     return edge_delays(time, values, simlib.corners()[corner]["vdd"], 4 * simlib.T_CLK, codes)
 
 
@@ -517,8 +524,8 @@ def first_guess(tables, goal):
     return cells
 
 
-def place(measure, work, goal, taps, tolerance, label, rounds, tables=None):
-    """Cells that meet goal: shapes and first weights from the sweep's tables, then corrected on the bank itself.
+def place(measure, work, goal, taps, tolerance, label, rounds, tables=None, start=None):
+    """Cells that meet goal: shapes and first weights from the sweep's tables (or start), then corrected on the bank itself.
 
     Every tap drives the same load in the sweep and in the bank, so the bank reads close to the tables.
     Every round each cell is moved along its shape's table shifted by its own measured offset, and a cell
@@ -526,7 +533,7 @@ def place(measure, work, goal, taps, tolerance, label, rounds, tables=None):
     grows halves the step of the next.
     """
     tables = tables or sweep(measure, work, taps, len(goal))
-    cells = first_guess(tables, goal)
+    cells = start or first_guess(tables, goal)
     step, worst = 1.0, None
     for round_number in range(rounds):
         got = measure(work, f"{label}{round_number}", cells)
@@ -588,11 +595,14 @@ def feedback(work, rounds, closed_rounds):
     offsets = np.array(data["closed_offset_ps"]) if len(data.get("closed_offset_ps", [])) == levels else None
     if offsets is None:
         offsets = seed_offsets(work, goal)
+    # a later round starts from the cells before it, which are already close
+    cells = [(int(first), int(span), weight) for first, span, weight in data.get("feedback_cells", [])]
+    cells = cells if len(cells) == levels and "closed_offset_ps" in data else None
     tables, best = None, None
     for closed_round in range(closed_rounds):
         phase_goal = goal - offsets
         cells, got, _, tables = place(measure_feedback, work, phase_goal, len(FEEDBACK_TAPS), 0.3,
-                                      f"feedback{closed_round}_", rounds, tables)
+                                      f"feedback{closed_round}_", rounds, tables, cells)
         periods = measure_closed(work, f"closed{closed_round}", cells, range(levels))
         closed_error = periods - goal
         offsets = periods - got
