@@ -27,10 +27,22 @@ voltages, and the hyperbola's curvature only shows between them. While the ring 
 (doc/ring_curve.md), the range is taken from the typical curve alone. The range step then gives 25 levels from
 0.912 to 1.488 V, 24 mV a code, 20 codes over full scale. Every tap of a bank drives a fixed load (each cell
 loads both its taps alike, and gate-only fill makes up the rest), so moving one cell does not move the others,
-and the phase runs carry the top level's wire loads on A. The banks are placed on the settled typical curve
-within 1.1 ps (feedback) and 0.7 ps (thresholds) in the placement's phase runs, where RING is driven at T. In the
-closed ring the period step from path 6 to 7, where the cells move from taps B0 and B2 to B0 and B4, is about
-three times its neighbours, and the step from 18 to 19 about a quarter of them.
+and the phase runs carry the top level's wire loads on A.
+
+The feedback bank is placed against the closed ring, since in the loop the closed-ring periods of the selected
+paths set the levels. With the ring running closed at 1.2 V, path n must read T plus the typical curve's fall
+from its level's voltage to 1.2 V (path 12, whose level is 1.2 V, must read T itself). The phase runs of the
+placement drive RING at T and take every A through a copy of a selected mux path, because the selected path's
+load adds 81 to 124 ps to a period, more behind the slower Y ramp of a span-2 cell. Even so they read 155 to 177
+ps less than the closed ring, and the offset differs from path to path by up to 23 ps, so each path's phase
+goal is its closed-ring goal less its own offset from the last closed-ring run. The feedback step repeats this
+in rounds. A round takes up to four phase runs (about 4.5 CPU-minutes each) and 25 closed-ring runs of 120 ns
+(about 3 CPU-minutes each). The first run, which also made four sweep runs and a seed from three closed-ring
+paths, took 72 minutes on two jobs. After that one round the bank reads within 16.6 ps of its closed-ring goals
+(rms 6.1 ps), and every closed-ring step lies between 9.3 and 32.5 ps against goals of 9.2 to 31.3 ps
+(`place_levels.py feedback --rounds 4 --closed-rounds 1`, build/place_levels/closed0, tt, commit 861fbf8). The
+next round starts from the offsets it stored in levels.json. The thresholds are placed within 0.7 ps in their
+own runs.
 
 The phase error is read by 24 sense-amplifier flip-flops. They are clocked by RCK, a buffered late tap of the
 ring, and sample 24 threshold phases of the gated clock CLKG. A comparator's output is 1 when CLK's edge reached

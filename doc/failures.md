@@ -310,6 +310,25 @@ solves its operating point with PD low and presets the synchroniser, so none of 
 wake-up. The macro's mean code at 1.2 V lay several codes below the model's. The documents and
 signoff/pending now say this; a closed-ring step bench, the wakeup bench and dc_five are not built.
 
+**The closed-ring steps did not follow the placement at the span boundaries.** The phase runs took every A
+unselected, but the selected path's gate, group node and RING driver load the interpolator's small output
+buffer, and the delay that load adds grows with the slope of Y. Span-2 cells ramp Y more slowly. In runs of
+paths 6 and 7 with their nodes saved (build/diag, tt, 1.2 V, the bank of 98b6f1c), Y to A took 195 and 236 ps
+(both edges) unselected, 276 and 360 ps with the path selected in the phase run, and 274 and 359 ps in the
+closed ring. So selecting the path added 81 ps to path 6 (B0 and B2) and 124 ps to path 7 (B0 and B4), while
+the taps, the ring stages and the RING edge moved both paths alike within 5 ps. The period, the rail and the
+cells' recovery played no part. The phase runs now take each A through a copy of a selected mux path, which
+gave steps of 20.9, 78.5 and 23.7 ps from path 5 to 8 and 1.7 ps from 18 to 19 (build/diag/loaded),
+against 17.7, 76.9, 16.7 and 2.1 ps in the closed ring.
+The closed-ring period still differs from the new phase sums, and not smoothly along the bank (path 8
+read 7 ps less than path 7 and path 12 21 ps more than path 8, on the old bank), so the feedback step now
+places against closed-ring runs of every path with each path's own offset. Its first round (seeded from paths
+0, 12 and 24 of the old bank) came within 16.6 ps worst and 6.1 ps rms (build/place_levels/closed0), where the
+old bank was 15 to 35 ps off at the seven paths measured. The offsets of that round run from 156 to 179 ps, and the
+worst path (9) sits 10 ps below its neighbours, so the cause of the spread is still open. The RING edge from
+the mux's driver and S4's integration on the falling pass take about 80 and 40 ps longer in the closed ring
+than in the phase run (build/diag) and are the first places to look.
+
 ## Comparator
 
 **At the slow corner the latch had 80 ps of dead time and -130 ps of offset.** The minimum-length input pair and
