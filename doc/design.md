@@ -40,7 +40,7 @@ in rounds. A round takes up to four phase runs (about 4.5 CPU-minutes each) and 
 (about 3 CPU-minutes each). The first run, which also made four sweep runs and a seed from three closed-ring
 paths, took 72 minutes on two jobs. After that one round the bank reads within 16.6 ps of its closed-ring goals
 (rms 6.1 ps), and every closed-ring step lies between 9.3 and 32.5 ps against goals of 9.2 to 31.3 ps
-(`place_levels.py feedback --rounds 4 --closed-rounds 1`, build/place_levels/closed0, tt, commit 861fbf8). The
+(`place_levels.py feedback --rounds 4 --closed-rounds 1` at commit c24eabe, build/place_levels/closed0, tt). The
 next round starts from the offsets it stored in levels.json. The thresholds are placed within 0.7 ps in their
 own runs.
 
