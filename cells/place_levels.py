@@ -57,6 +57,8 @@ THRESHOLD_TOTALS = dict(TOTALS, sn=6e-6)
 CLOSED_VRAIL = 1.2
 CLOSED_STOP_NS, CLOSED_SETTLE_NS = 120, 80
 CLOSED_TOLERANCE_PS = 1.5
+# order of the polynomial fit of the typical ring curve that the goals are read from
+CURVE_ORDER = 4
 GRID = 5e-9
 MIN_WIDTH = 0.15e-6
 
@@ -390,8 +392,10 @@ def closed_goal(data):
     if level_volts[0] < volts[0] or level_volts[-1] > volts[-1]:
         raise PlacementError(f"levels span {level_volts[0]:.3f} to {level_volts[-1]:.3f} V, "
                              f"beyond the ring curve's {volts[0]:.2f} to {volts[-1]:.2f} V")
-    curve = curves[CORNER]
-    return T_PS + float(np.interp(CLOSED_VRAIL, volts, curve)) - np.interp(level_volts, volts, curve), level_volts
+    # The points scatter about 2 ps rms at reltol 1e-3 (fit residual of the committed curve), and read point by
+    # point that scatter went straight into the level steps, so the goals come from a smooth fit.
+    curve = np.polynomial.Polynomial.fit(volts, curves[CORNER], CURVE_ORDER)
+    return T_PS + float(curve(CLOSED_VRAIL)) - curve(level_volts), level_volts
 
 
 def _seed_run(job):
