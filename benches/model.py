@@ -103,11 +103,12 @@ def ring_point(corner, vdd, vctl, work, vrail):
     return settled_period(time_s, values[:, 0], vdd, RING_FROM_NS * 1e-9)
 
 
-def pass_delays(time_s, values, vdd, start_s):
-    """Mean RING-to-A delay of each output for each RING edge, in ps: (rising, falling), one row a code.
+def pass_delays(time_s, values, vdd, start_s, inverting=False):
+    """Mean delay from RING to each output for each RING edge, in ps: (rising, falling), one row a code.
 
     RING to A is non-inverting, so a rising RING edge is matched with A's next rise and a falling one
-    with A's next fall.
+    with A's next fall. Through a copy of the selected mux path the output is inverting, and each RING
+    edge is matched with the output's next opposite edge.
     """
     ring = values[:, 0]
     outputs = values.shape[1] - 1
@@ -121,7 +122,7 @@ def pass_delays(time_s, values, vdd, start_s):
             starts = starts[starts > start_s][:-1]
             if len(starts) < 3:
                 raise BenchError("too few RING edges in the phase run")
-            crossings = ring_block.edges(time_s, wave, vdd / 2, rising)
+            crossings = ring_block.edges(time_s, wave, vdd / 2, rising != inverting)
             following = np.searchsorted(crossings, starts)
             if following.max() >= len(crossings):
                 raise BenchError(f"output A{column} stops switching in the phase run")
@@ -131,9 +132,10 @@ def pass_delays(time_s, values, vdd, start_s):
 
 def feedback_run(corner, vdd, vctl, cells, work):
     folder = pathlib.Path(work) / "feedback"
-    simlib.run_deck(folder, place_levels.phase_deck(cells, corner, vctl=vctl))
-    time_s, values = read_wrdata(folder / "phases.txt", len(cells) + 1, min_rows=100)
-    return pass_delays(time_s, values, vdd, 4 * simlib.T_CLK)
+    # each A drives a copy of a selected mux path, as the loop loads the selected output
+    simlib.run_deck(folder, place_levels.phase_deck(cells, corner, vctl=vctl, paths=True))
+    time_s, values = read_wrdata(folder / "paths.txt", len(cells) + 1, min_rows=100)
+    return pass_delays(time_s, values, vdd, 4 * simlib.T_CLK, inverting=True)
 
 
 def threshold_run(corner, vctl, cells, work):

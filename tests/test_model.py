@@ -55,6 +55,16 @@ def test_pass_delays_past_half_a_period():
     assert table[0] == pytest.approx([2900.0, 3100.0], abs=1.0)
 
 
+def test_pass_delays_through_an_inverting_path():
+    # the mux path copy inverts, so RING's rise is matched with the output's fall; a like-edge match reads
+    # about half a period off
+    time, values = ring_and_outputs([(1000.0, 1300.0)])
+    values[:, 1] = VDD - values[:, 1]
+    table = model.pass_delays(time, values, VDD, 2 * T_PS * 1e-12, inverting=True)
+    assert table[0] == pytest.approx([1000.0, 1300.0], abs=1.0)
+    assert model.pass_delays(time, values, VDD, 2 * T_PS * 1e-12)[0][0] != pytest.approx(1000.0, abs=100.0)
+
+
 def test_pass_delays_output_that_stops():
     time, values = ring_and_outputs([(1000.0, 1300.0)])
     values[time > 6 * T_PS * 1e-12, 1] = 0.0
