@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 export SIGVTM_JOBS = $(JOBS)
 
-.PHONY: test unit signoff demo ring-curve ring-segments levels thresholds lock-bench decode-bench overrange-bench sadff-bench dr2 logic-bench flow clean
+.PHONY: test unit signoff demo ring-curve ring-segments macro-thresholds levels thresholds lock-bench decode-bench overrange-bench sadff-bench dr2 logic-bench flow clean
 
 # the test command that CI runs
 test: unit signoff
@@ -27,6 +27,9 @@ ring-curve:
 
 ring-segments:
 	$(PYTHON) benches/ring_segments.py
+
+macro-thresholds:
+	$(PYTHON) benches/macro_thresholds.py
 
 levels:
 	$(PYTHON) cells/place_levels.py range

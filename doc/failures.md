@@ -341,6 +341,15 @@ worst path (9) sits 10 ps below its neighbours, so the cause of the spread is st
 the mux's driver and S4's integration on the falling pass take about 80 and 40 ps longer in the closed ring
 than in the phase run (build/diag) and are the first places to look.
 
+**In the macro the thresholds sit 45 to 79 ps late and move 19 to 43 ps from cycle to cycle.** A run of the
+macro at typical and 1.2 V, woken from PD (benches/macro_thresholds.py, last 60 ns of 180 ns), read every
+threshold against its placed time. The offset grows in steps of 7 to 9 ps at D10, D15, D19 and D23 and D2
+follows D1 by 3.8 ps against 13.7 placed, which points at loads the threshold bench lacks (the comparator's
+input gate on D) acting on the slower ramps of some cells. PB swung 68 mV in the same window. The loop had not
+settled by then, since RCK walked through 1.5 to 2.8 ns after CLKG's rise, so the cycle-to-cycle figure
+includes the ring's phase sweeping past the thresholds. Not mended yet (signoff/pending, pb_sag and
+threshold_window).
+
 ## Comparator
 
 **At the slow corner the latch had 80 ps of dead time and -130 ps of offset.** The minimum-length input pair and
