@@ -28,11 +28,24 @@ LOW, HIGH = 0.96, 1.44
 # the loop starts from mid-code three clock edges after the start; it is settled well within 24 cycles
 START_CYCLES = 24
 
-# The operating point is solved with PD low, so the bias and the sampler start settled. The synchroniser's
-# dynamic nodes are set to their cleared levels for that solution, which holds RUN low and the ring still
-# until the third clock edge, as after a wake-up.
-WAKE_IC = (".ic v(xdut.xloop.xwake.s1)={vdd} v(xdut.xloop.xwake.m2)=0 v(xdut.xloop.xwake.s2)={vdd} "
-           "v(xdut.xloop.xwake.m3)=0 v(xdut.xloop.xwake.s3)={vdd}")
+# The operating point is solved with PD low, so the bias and the sampler start settled. The synchroniser is
+# preset as if edges 1 and 2 had passed, with the wake-up counter at 30 of its 32, so that RUN is low for the
+# solution and rises on the third CLKG edge, as the old three-stage synchroniser did. The counter's stages
+# hold their levels in static latches, so each one is preset at both its master (m) and its slave (qb), at the
+# levels they take with CLK low at the start.
+COUNT_PRESET = [("m", 0), ("qb", 1)] + [("m", 1), ("qb", 0)] + [("m", 0), ("qb", 0)] * 3 + [("m", 1), ("qb", 1)]
+
+
+def wake_ic(prefix="xdut.xloop.xwake"):
+    """.ic line that presets loop_wake under `prefix` for a start from a settled operating point."""
+    levels = [("s1", 0), ("m2", 1), ("s2", 0), ("m3", 0), ("s3", 1)]
+    # qb is a port of the flop, so its node carries the stage's name at the wake cell's level
+    levels += [(f"xc{index // 2}.m" if node == "m" else f"qb{index // 2}", level)
+               for index, (node, level) in enumerate(COUNT_PRESET)]
+    return ".ic " + " ".join(f"v({prefix}.{node})={'{vdd}' if level else 0}" for node, level in levels)
+
+
+WAKE_IC = wake_ic()
 
 
 def point(job):

@@ -213,11 +213,48 @@ Xs2 s2 clkg mb2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=
 Xs2c s2 pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xq2 s2 q2 vdd vss loop_inv wn=0.15u wp=0.15u
 
-Xm3 m3 clkg q2 vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* wake-up count
+* The bias, the lock and VDIV take up to about 82 ns to settle (bias_startup, ss), and a ring started
+* before that collects a phase error that takes some 60 cycles to work off near 0.96 V. RUN is held
+* until 32 CLKG falling edges after the second rising one, so it rises on the 34th rising edge, about
+* 129 ns after the first. The counter sits on its own header, off in PD, and is cleared by q2, which
+* is low from PD until edge 2 and so holds the count while vw comes up.
+Xhw1 hw pd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; stacked pair, so it leaks little in PD
+Xhw2 vw pd hw vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; recharges vw within a CLKG half period
+Xcw vss vw vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; holds vw through a count's ripple
+Xenb q2 enb vw vss loop_inv wn=0.3u wp=0.6u
+
+* A count is a rising edge of clkb. Once c5 is set, its d input closes the gate with clkb high, so ck0
+* makes no further rising edge and the count stays at 32.
+Xg0 clkb d5 ckb0 vw vss loop_nand2 wn=0.3u wp=0.3u
+Xg1 ckb0 ck0 vw vss loop_inv wn=0.3u wp=0.6u
+
+* ripple of toggle flops
+* Each stage is clocked by the stage below with ckb leading ck by one inverter, as in loop_hold, and
+* toggles from its own d, which is q through an inverter, so the toggle loop is four gates long.
+Xc0 d0 q0 qb0 ck0 ckb0 q2 enb vw vss loop_sff
+Xd0 q0 d0 vw vss loop_inv wn=0.15u wp=0.3u
+Xc1 d1 q1c qb1 d0 q0 q2 enb vw vss loop_sff
+Xd1 q1c d1 vw vss loop_inv wn=0.15u wp=0.3u
+Xc2 d2 q2c qb2 d1 q1c q2 enb vw vss loop_sff
+Xd2 q2c d2 vw vss loop_inv wn=0.15u wp=0.3u
+Xc3 d3 q3c qb3 d2 q2c q2 enb vw vss loop_sff
+Xd3 q3c d3 vw vss loop_inv wn=0.15u wp=0.3u
+Xc4 d4 q4c qb4 d3 q3c q2 enb vw vss loop_sff
+Xd4 q4c d4 vw vss loop_inv wn=0.15u wp=0.3u
+Xc5 d5 done qb5 d4 q4c q2 enb vw vss loop_sff
+Xd5 done d5 vw vss loop_inv wn=0.15u wp=0.3u
+
+* last stage, retimed on CLKG
+* done rises within about 0.6 ns of a CLKG falling edge, so m3 has it well before the next rise.
+Xm3 m3 clkg done vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xm3c m3 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xmb3 m3 mb3 vdd vss loop_inv wn=0.3u wp=0.3u
 Xs3 s3 clkg mb3 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; s3 carries the RUN driver gates
 Xs3c s3 pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* s3 now waits some 130 ns after PD, so a keeper holds it at VDD until RUN. It is long, so the pass
+* device pulls s3 well under the RUN driver's threshold against it.
+Xs3k s3 run vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * run drivers, 150 fF each
 Xrun s3 run vdd vss loop_invsp wn=1.5u wp=4u ; stacked pull-up, off in PD, about 9 nA at ff
