@@ -101,7 +101,8 @@ def wake_run(job):
 def settled_run(job):
     corner, seed, vrail, folder = job
     stop = (SETTLE_CYCLES + 65) * modulator.T_NS + 2
-    simlib.run_deck(folder, modulator.testbench(f"{vrail}", "0", stop, corner, seed, extra=dc_points.WAKE_IC))
+    preset = dc_points.WAKE_IC + "\n" + dc_points.nodeset(vrail)
+    simlib.run_deck(folder, modulator.testbench(f"{vrail}", "0", stop, corner, seed, extra=preset))
     vdd = simlib.corners()[corner]["vdd"]
     codes, _, _ = modulator.read_codes(folder, vdd, SETTLE_CYCLES * modulator.T_NS + 2, 64)
     return float(codes.mean()), codes
@@ -155,7 +156,8 @@ def main():
         cycles = 16
         stop = (SETTLE_CYCLES + cycles) * modulator.T_NS + 2
         folder = work / "power"
-        simlib.run_deck(folder, modulator.testbench(f"{vrail}", "0", stop, corner, seed, extra=dc_points.WAKE_IC))
+        preset = dc_points.WAKE_IC + "\n" + dc_points.nodeset(vrail)
+        simlib.run_deck(folder, modulator.testbench(f"{vrail}", "0", stop, corner, seed, extra=preset))
         _, time, values = modulator.read_codes(folder, vdd, 2, 1)
         start = (SETTLE_CYCLES * modulator.T_NS + 2) * 1e-9
         total, supply, rail = modulator.supply_power(time, values, vdd, vrail, start, stop * 1e-9)
