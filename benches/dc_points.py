@@ -45,21 +45,6 @@ def wake_ic(prefix="xdut.xloop.xwake"):
     return ".ic " + " ".join(f"v({prefix}.{node})={'{vdd}' if level else 0}" for node, level in levels)
 
 
-# Starting guesses for the operating point: the supplies, the lock's control and the divider string, at the
-# levels of a solved point (tt, 0.96 V), the string scaled to the rail. Without them the first Newton attempt
-# warned that the bias, lock and divider resistors were past their model's vmax and ended with NaN at every
-# node, and gmin stepping, source stepping and the transient operating point failed after it.
-DIVIDER_FRACTIONS = {"xdiv.vsw": 0.997, "xdiv.s1": 0.878, "xdiv.s2": 0.759, "xdiv.s3": 0.640, "xdiv.s4": 0.521,
-                     "vdiv": 0.402}
-
-
-def nodeset(vrail, prefix="xdut"):
-    """.nodeset line for a DC point at rail voltage vrail."""
-    guesses = {"xpg.mid": "{vdd}", "vddc": "{vdd}", "vctl": 0.446, "nb": 0.446, "xlock.vrep": 0.446, "pb": 0.546}
-    guesses.update({node: f"{fraction * vrail:.4f}" for node, fraction in DIVIDER_FRACTIONS.items()})
-    return ".nodeset v(vdd)={vdd} " + " ".join(f"v({prefix}.{node})={value}" for node, value in guesses.items())
-
-
 WAKE_IC = wake_ic()
 
 
@@ -70,7 +55,7 @@ def point(job):
     if not own:
         saved = os.environ.pop("SIGNOFF_HEADER", None)
     try:
-        deck = modulator.testbench(f"{vrail}", "0", stop_ns, corner, seed, extra=WAKE_IC + "\n" + nodeset(vrail))
+        deck = modulator.testbench(f"{vrail}", "0", stop_ns, corner, seed, extra=WAKE_IC)
     finally:
         if not own and saved is not None:
             os.environ["SIGNOFF_HEADER"] = saved

@@ -101,8 +101,7 @@ def wake_run(job):
 def settled_run(job):
     corner, seed, vrail, folder = job
     stop = (SETTLE_CYCLES + 65) * modulator.T_NS + 2
-    preset = dc_points.WAKE_IC + "\n" + dc_points.nodeset(vrail)
-    simlib.run_deck(folder, modulator.testbench(f"{vrail}", "0", stop, corner, seed, extra=preset))
+    simlib.run_deck(folder, modulator.testbench(f"{vrail}", "0", stop, corner, seed, extra=dc_points.WAKE_IC))
     vdd = simlib.corners()[corner]["vdd"]
     codes, _, _ = modulator.read_codes(folder, vdd, SETTLE_CYCLES * modulator.T_NS + 2, 64)
     return float(codes.mean()), codes
@@ -156,8 +155,7 @@ def main():
         cycles = 16
         stop = (SETTLE_CYCLES + cycles) * modulator.T_NS + 2
         folder = work / "power"
-        preset = dc_points.WAKE_IC + "\n" + dc_points.nodeset(vrail)
-        simlib.run_deck(folder, modulator.testbench(f"{vrail}", "0", stop, corner, seed, extra=preset))
+        simlib.run_deck(folder, modulator.testbench(f"{vrail}", "0", stop, corner, seed, extra=dc_points.WAKE_IC))
         _, time, values = modulator.read_codes(folder, vdd, 2, 1)
         start = (SETTLE_CYCLES * modulator.T_NS + 2) * 1e-9
         total, supply, rail = modulator.supply_power(time, values, vdd, vrail, start, stop * 1e-9)

@@ -44,9 +44,3 @@ def test_dc_preset_names_exist_in_the_cell():
 def test_release_deck_presets_the_standalone_cell():
     text, _, _ = wake_power.release_deck("tt_1v20_27", "preset")
     assert "v(xwake.xc5.m)" in text and "xwake clk pd clkg run runb vdd 0 loop_wake" in text
-
-
-def test_nodeset_scales_the_divider_with_the_rail():
-    low, high = dc_points.nodeset(0.96), dc_points.nodeset(1.44)
-    assert "v(vdd)={vdd}" in low and "v(xdut.vddc)={vdd}" in low
-    assert "v(xdut.vdiv)=0.3859" in low and "v(xdut.vdiv)=0.5789" in high
