@@ -140,8 +140,9 @@ the fix (or the reason for none) and the test or run that covers it. A row whose
    * - SR6
      - After power-down near the bottom of full scale, OVR stays high with the rail in range.
      - moderate
-     - Open: at 0.96 V the low hold outlasts 250 ns after PD falls (issue 20's run).
-     - wakeup bench, not built.
+     - RUN now waits for 32 CLKG edges after edge 2 (edge 34, 129 ns). At tt and 0.96 V the loop never
+       entered the low hold, window mean 1.81. Open at 1.44 V, ss and ff.
+     - wake_power.py wakeup, wake run only (build/wake096); the settled run did not finish.
    * - AR1
      - (Change) The comparators are clocked by the ring's late tap and sample CLK-derived thresholds. A failing
        case would be a comparator output that changes while a feedback phase is moving.

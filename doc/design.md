@@ -71,16 +71,38 @@ cycle uses the new code and its RING-high pass the one before (alpha = 0.5), wha
 
 The code of a cycle is 24 when OVRHI is high, 0 when only OVR is high, and otherwise the number of leading ones
 of Q. Q is captured on CLK's rising edge, because at typical it changes 1.6 to 2.1 ns after CLK rises, across the
-falling edge. The window at the other corners is not measured yet (signoff/pending, capture_edge). After
-leaving power-down near the bottom of full scale, OVR can stay high with the rail in range until the low hold is
-released (signoff/pending, wakeup).
+falling edge. The window at the other corners is not measured yet (signoff/pending, capture_edge). A ring
+that starts before the bias and the lock have settled can hold OVR high near the bottom of full scale for some
+66 cycles (issue 20's run, 71 to 329 ns), which is why RUN waits for a count after power-down (below).
 
 ## Power-down and wake-up
 
 PD high turns off the stacked header, so every node of the core falls to VSS, opens the rail switch (its gate and
-n-well go to VRAIL), and holds CLKG low at a static gate on the raw PD. When PD falls, the header and bias start,
-and the synchroniser raises RUN on the third CLKG edge. RUN low holds S1's node high, which settles every stage,
-so the ring's first edge has a fixed phase to CLK.
+n-well go to VRAIL), and holds CLKG low at a static gate on the raw PD. When PD falls, the header and bias start.
+The synchroniser passes the falling PD through two CLKG edges, and then a six-stage ripple counter counts 32 falling
+edges of CLKG before the last stage raises RUN on the next rising edge. RUN therefore rises on the 34th rising edge
+of CLKG after PD falls, 33 periods (129 ns) after the first. By then the bias and the lock have settled (76 to 82 ns
+in bias_startup) and VDIV is seven of its 18 ns time constants in. RUN low holds S1's node high, which settles
+every stage, so the ring's first edge has a fixed phase to CLK.
+
+The counter runs from its own supply vw, which a stacked pair of 1 um pmos gated by PD makes from VDD, so in
+power-down only that stack leaks. Its clear is q2, which stays low from PD until edge 2, so the counter comes up cleared
+however vw rises. Once the top bit is set, it closes the counter's clock gate, and the count stays at 32 until the
+next power-down.
+
+`python3 benches/wake_power.py release` runs loop_wake alone with the macro's loads on CLKG, RUN and RUNB, PD
+falling at 6.5 ns (CLK high, so the first CLKG edge is a short one). The figures below come from it on commit
+ef7f48f (build/wp/release), and the current before the counter from the same deck on the cell of f61e928:
+
+| Corner | RUN after PD falls | CLKG rising edge | vw while counting | Power-down current of the cell |
+|---|---|---|---|---|
+| tt_1v20_27 | 128.8 ns | 34 | | 1.1 nA |
+| ss_1v08_m20 | 129.4 ns | 34 | at least 0.909 V | -2.7 nA, within the clock's coupled charge |
+| ff_1v32_105 | 128.5 ns | 34 | at least 1.197 V | 30.5 nA (28.0 nA before the counter) |
+
+The DC benches (benches/dc_points.py) solve their operating point with PD low. They preset the synchroniser as if
+edges 1 and 2 had passed and the counter at 30, so RUN is low in that solution and rises on the third CLKG edge,
+which the release bench also checks (run_edge_preset).
 
 ## Period lock
 

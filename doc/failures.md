@@ -130,6 +130,23 @@ were placed for the old four-transistor stage. With the fall-starved stage the t
 such as 111111111111110011001000), and the levels no longer bracket the lock's ring period. The banks are now
 placed on the present cells (Interpolators, below).
 
+**The ring started before the bias, the lock and VDIV had settled, and at 0.96 V the low hold lasted past
+250 ns.** The synchroniser raised RUN on the third CLKG edge, about 10 ns after PD fell, while the bias and the
+lock take 76 to 82 ns (bias_startup) and VDIV has an 18 ns time constant. Issue 20's run (tt, VRAIL 0.96 V, PD
+released at 5 ns) read code 0 with OVR from 71 to 329 ns. RUN now waits for a ripple counter to count 32 CLKG
+falling edges after edge 2, so it rises on the 34th edge, about 129 ns after PD (Power-down and wake-up in
+design.md). In the wake-up run at tt with VRAIL 0.96 V (build/wake096) the loop read codes 0 to 9 for about 16 cycles after
+RUN, then 1 to 3, and never entered the low hold.
+
+**The DC points stop in their operating point at some rail voltages (open).** The first Newton attempt warns
+that the resistors of the bias, the lock and the divider are past their model's vmax and ends with NaN at every
+node, and gmin stepping, source stepping and the transient operating point each fail the same way ('timestep too
+small' at node vdd). Which rail voltages fail moves with the netlist and the starting point, so the cause is not
+found. At tt on the old synchroniser 0.96 V failed (build/op096). With the wake-up counter, 0.96 and 1.2 V solved
+(build/op096_r3new, build/dc120, RUN on the third edge) and 1.44 V failed (build/dc144). Starting guesses
+(.nodeset) for the supplies, VCTL, NB, PB and the divider string (commit d45e963) made 0.96 and 1.44 V solve
+(build/settled096, build/op144_ns) but 1.2 V fail (build/dc120_ns), so they were reverted.
+
 ## Bias
 
 **A core of 100 um^2 devices settled in 400 to 800 ns.** The gate load on the core's mirror nodes with a loop
