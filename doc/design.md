@@ -96,7 +96,7 @@ ef7f48f (build/wp/release), and the current before the counter from the same dec
 
 | Corner | RUN after PD falls | CLKG rising edge | vw while counting | Power-down current of the cell |
 |---|---|---|---|---|
-| tt_1v20_27 | 128.8 ns | 34 | | 1.1 nA |
+| tt_1v20_27 | 128.8 ns | 34 | at least 1.084 V | 1.1 nA |
 | ss_1v08_m20 | 129.4 ns | 34 | at least 0.909 V | -2.7 nA, within the clock's coupled charge |
 | ff_1v32_105 | 128.5 ns | 34 | at least 1.197 V | 30.5 nA (28.0 nA before the counter) |
 
