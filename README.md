@@ -8,10 +8,10 @@ delay the ring gets in the next. The interpolator weights are non-uniform: each 
 hyperbolic period-against-rail curve crosses an evenly spaced rail voltage, so the mean code is linear in the rail
 without calibration. A second interpolator bank with the same weighting gives the 24 thresholds. Every other
 starved delay is held at a fixed fraction of the clock period by a period lock, whose second cut still leaves a
-static error of a few percent (signoff/pending). The interpolator banks are placed on the present cells, and at
-typical the macro's mean code lands within a code of its placed levels at 0.96 and 1.08 V once running, but after
-leaving power-down at 0.96 V it first holds code 0 with OVR into the wakeup row's window, and its loop is not shown
-stable at every rail voltage yet (signoff/pending, loop_stability).
+static error of a few percent (signoff/pending). The feedback bank is placed against the closed ring's own periods,
+and RUN waits 33 clock periods after power-down so that the ring starts on a settled bias and lock. At typical the
+macro's mean code lands within a code of its placed levels at 0.96 and 1.08 V, but its loop is not shown stable at
+every rail voltage yet (signoff/pending, loop_stability).
 
 ```
  VRAIL ─[hv pfet, level-shifted gate]─ rppd string ─► VDIV (sampler diode, mirror shared by S1 and S4)
@@ -66,8 +66,8 @@ the rows name. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPE
 is listed in signoff/pending with its reason, and CI prints that list at the end.
 
 The block benches behind the design are make targets or plain commands, and their results are recorded in doc/:
-`make ring-curve`, `make levels`, `make thresholds`, `make lock-bench`, `make decode-bench`,
-`make overrange-bench`, `make sadff-bench`, `make dr2`, and
+`make ring-curve`, `make ring-segments`, `make macro-thresholds`, `make levels`, `make thresholds`,
+`make lock-bench`, `make decode-bench`, `make overrange-bench`, `make sadff-bench`, `make dr2`, and
 `python3 benches/sampler.py curve` (with mismatch, wake and pdown) for the sampler.
 
 ## Requirements
