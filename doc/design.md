@@ -30,19 +30,21 @@ loads both its taps alike, and gate-only fill makes up the rest), so moving one 
 and the phase runs carry the top level's wire loads on A.
 
 The feedback bank is placed against the closed ring, since in the loop the closed-ring periods of the selected
-paths set the levels. With the ring running closed at 1.2 V, path n must read T plus the typical curve's fall
-from its level's voltage to 1.2 V (path 12, whose level is 1.2 V, must read T itself). The phase runs of the
-placement drive RING at T and take every A through a copy of a selected mux path, because the selected path's
-load adds 81 to 124 ps to a period, more behind the slower Y ramp of a span-2 cell. Even so they read 155 to 177
-ps less than the closed ring, and the offset differs from path to path by up to 23 ps, so each path's phase
-goal is its closed-ring goal less its own offset from the last closed-ring run. The feedback step repeats this
-in rounds. A round takes up to four phase runs (about 4.5 CPU-minutes each) and 25 closed-ring runs of 120 ns
-(about 3 CPU-minutes each). The first run, which also made four sweep runs and a seed from three closed-ring
-paths, took 72 minutes on two jobs. After that one round the bank reads within 16.6 ps of its closed-ring goals
-(rms 6.1 ps), and every closed-ring step lies between 9.3 and 32.5 ps against goals of 9.2 to 31.3 ps
-(`place_levels.py feedback --rounds 4 --closed-rounds 1` at commit c24eabe, build/place_levels/closed0, tt). The
-next round starts from the offsets it stored in levels.json. The thresholds are placed within 0.7 ps in their
-own runs.
+paths set the levels. With the ring running closed at 1.2 V, path n must read T plus the typical curve's fall from
+its level's voltage to 1.2 V (path 12, whose level is 1.2 V, must read T itself). The phase runs of the placement
+drive RING at T and take every A through a copy of a selected mux path, because the selected path's load adds 81 to
+124 ps to a period, more behind the slower Y ramp of a span-2 cell. Even so they read 155 to 177 ps less than the
+closed ring, and the offset differs from path to path by up to 23 ps, so each path's phase goal is its closed-ring
+goal less its own offset from the last closed-ring run. The feedback step repeats this in rounds. A round takes up
+to four phase runs (about 4.5 CPU-minutes each) and 25 closed-ring runs of 120 ns (about 3 CPU-minutes each). The
+closed-ring goals are read from a fourth-order fit of the typical ring curve, because its points scatter about 2 ps
+rms at reltol 1e-3 and, read point by point, that scatter went straight into the level steps. Two closed rounds
+from the first run's offsets (`place_levels.py feedback --rounds 4 --closed-rounds 2` at commit 0ae5aa9,
+build/place_smooth, tt, five jobs, about 75 minutes) leave the bank within 4.90 ps of its closed-ring goals (rms
+1.82 ps), with every closed-ring step between 9.8 and 28.7 ps against goals of 9.2 to 30.9 ps. The next round
+starts from the offsets stored in levels.json. The thresholds were placed within 0.7 ps in their own runs on goals
+from the raw curve (commit b355d6a) and are not placed again on the fitted one. In the macro they sit 45 to 79 ps
+later than placed (doc/failures.md).
 
 The phase error is read by 24 sense-amplifier flip-flops. They are clocked by RCK, a buffered late tap of the
 ring, and sample 24 threshold phases of the gated clock CLKG. A comparator's output is 1 when CLK's edge reached
