@@ -397,7 +397,7 @@ levels (at 1.35 and 1.375 V, reltol 1e-4 moved the period by 12.5 and 18.4 ps ag
 After gain and offset the level sums lie 1.9 ps rms off the committed ring, and 48 dB needs about 0.4 ps rms.
 The fix is in the placement: a ring curve on the committed banks at reltol 1e-4 or with enough points to
 average the scatter, levels on a smooth fit of it, and a repeat until the curve stops moving. The second part
-is made (closed-ring goals from a fourth-order fit of the typical curve, fit residual 1.9 ps rms, build/
-place_smooth), and the bank was placed again on it. The curve itself is still the old bank's at reltol 1e-3,
+is made (closed-ring goals from a fourth-order fit of the typical curve, fit residual 1.9 ps rms,
+build/place_smooth), and the bank was placed again on it. The curve itself is still the old bank's at reltol 1e-3,
 where a 160 ns run takes about a third of the CPU time that 1e-4 does (9.6 against 3.4 CPU-minutes a closed
 ring run, scratch runs of paths 6 and 7, which moved by 12.9 and 11.4 ps alike).
