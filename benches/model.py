@@ -36,11 +36,12 @@ JOBS = 2
 
 # Ring points. VDIV leaves its operating point and settles over tens of ns, first with about 18 ns and
 # then with a slower creep. An exponential fitted to a 56 ns run read the period 12.6 ps long at 1.1 V
-# against a 160 ns run (build/ringcheck), so the runs last 160 ns and the period is read from 100 ns on,
-# as benches/ring_curve.py does.
+# against a 160 ns run (build/ringcheck). On the bank placed against the closed ring, a window from 100 ns
+# still moved 6.3 ps (tt) and 3.4 ps (ff) between its halves in CI, so the runs last 220 ns and the period is
+# read from 140 ns on.
 RING_VOLTS = np.round(np.linspace(0.90, 1.50, 4), 3)
 TABLE_VOLTS = np.round(np.arange(0.90, 1.5005, 0.01), 3)
-RING_NS, RING_FROM_NS = 160, 100
+RING_NS, RING_FROM_NS = 220, 140
 RING_DRIFT_PS = 3.0
 NOISE_VRAIL = 1.2
 

@@ -10,7 +10,8 @@ without calibration. A second interpolator bank with the same weighting gives th
 starved delay is held at a fixed fraction of the clock period by a period lock, whose second cut still leaves a
 static error of a few percent (signoff/pending). The feedback bank is placed against the closed ring's own periods,
 and RUN waits 33 clock periods after power-down so that the ring starts on a settled bias and lock. At typical the
-macro's mean code lands within a code of its placed levels at 0.96 and 1.08 V, but its loop is not shown stable at
+macro's mean code lay within a code of its placed levels at 0.96 V (1.81 against 2, on the bank before the
+closed-ring placement) and at 1.08 V (6.16 against 7, on the present bank), but its loop is not shown stable at
 every rail voltage yet (signoff/pending, loop_stability).
 
 ```
@@ -41,7 +42,8 @@ from an extracted layout. A row without a figure is open and listed, with its re
 | bias_startup | at most 200 ns | 76.0 to 81.8 ns over the three corners, worst 81.8 ns at ff | | | schematic, CI's `signoff run` on commit b355d6a, bench startup (bias and period lock) |
 | inl_typ | at most 0.2% FS | fails | | | fails: the macro's loop is not stable at every rail voltage (loop_stability); dc_nine is not in CI, since the macro runs at about 9 CPU-seconds a simulated ns (doc/ci.md) |
 | monotonic_corners, inl_corners, gain_corners | | inl_corners fails | not run | not run | inl_corners fails at typical for the same reason; the other rows and corners are not run (dc_five is not built, and the ring drifts +21.1% and -10.8% of T at ss and ff, doc/ring_curve.md) |
-| wakeup, power_typ | | open | open | open | need the converting modulator |
+| wakeup | within 1% FS of settled | open | open | open | at 0.96 V at typical the 64-cycle window mean is 1.81 with no low hold after PD (schematic, benches/wake_power.py on commit ef7f48f, build/wake096 of the wake branch), but the settled run did not finish, so the row's figure is not taken; not in CI |
+| power_typ | at most 2.4 mW | open | | | the power bench is not in CI yet (loop_stability) |
 | pd_current | at most 1 uA | | | 0.715 uA | schematic, CI's `signoff run` on commit b355d6a, bench pdown at VRAIL 1.44 V; the header is 384 um each since commit 3838e3f (0.201 uA with 96 um on 6bbde69) |
 | mismatch rows | | | open | | not built |
 | sndr_typ | at least 48 dB | 39.87 dB | | | model, bench model_sndr (benches/model.py) from block runs at typical, CI's `signoff run` on commit b355d6a (banks placed with g = 0.7); fails, cause not analysed yet (signoff/pending) |
