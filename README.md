@@ -44,7 +44,7 @@ from an extracted layout. A row without a figure is open and listed, with its re
 | monotonic_corners, inl_corners, gain_corners | | inl_corners fails | not run | not run | inl_corners fails at typical for the same reason; the other rows and corners are not run (dc_five is not built, and the ring drifts +21.1% and -10.8% of T at ss and ff, doc/ring_curve.md) |
 | wakeup | within 1% FS of settled | open | open | open | at 0.96 V at typical the 64-cycle window mean is 1.81 with no low hold after PD (schematic, benches/wake_power.py on commit ef7f48f, build/wake096 of the wake branch), but the settled run did not finish, so the row's figure is not taken; not in CI |
 | power_typ | at most 2.4 mW | open | | | the power bench is not in CI yet (loop_stability) |
-| pd_current | at most 1 uA | | | 0.715 uA | schematic, CI's `signoff run` on commit b355d6a, bench pdown at VRAIL 1.44 V; the header is 384 um each since commit 3838e3f (0.201 uA with 96 um on 6bbde69) |
+| pd_current | at most 1 uA | | | 0.717 uA | schematic, `signoff run` of CI on commit fc4250a (with the wake-up counter; that run failed elsewhere, doc/ci.md), bench pdown at VRAIL 1.44 V; 0.715 uA on b355d6a; the header is 384 um each since commit 3838e3f (0.201 uA with 96 um on 6bbde69) |
 | mismatch rows | | | open | | not built |
 | sndr_typ | at least 48 dB | 39.87 dB | | | model, bench model_sndr (benches/model.py) from block runs at typical, CI's `signoff run` on commit b355d6a (banks placed with g = 0.7); fails, cause not analysed yet (signoff/pending) |
 | sndr_corners | at least 38 dB | | no figure | no figure | the model holds code 0 at ss and 24 at ff at every input, because the ring drifts (ring_drift); the bench exits with no SNDR there (CI on b355d6a) |

@@ -23,3 +23,10 @@ transistors, and each Newton iteration took about 36 ms to load. At about 9 CPU-
 dc_nine (nine points of 153 cycles) would take about 800 CPU-minutes, four times what CI can spend on its
 transistor runs, so it is not in CI yet. A step chosen by halving has not been measured on the converting macro,
 because the macro does not convert yet.
+
+CI is sensitive to other load on the machine, because signoff's time-outs are wall-clock. Two runs of .ci/run
+this session shared the machine with block runs and both failed on time-outs: on f61e928 the typical model_sndr
+run passed its 20 minutes, and on fc4250a two of the three startup runs (about 22 CPU-minutes each) passed their
+30 minutes. The fc4250a run also stopped the model bench in its own settle check at tt and ff (the ring window
+from 100 ns moved 6.3 and 3.4 ps between its halves on the new bank), which commit 6bd755f answers with
+220 ns ring runs read from 140 ns. CI should run on an otherwise idle machine.
