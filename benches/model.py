@@ -134,7 +134,7 @@ def pass_delays(time_s, values, vdd, start_s, inverting=False):
 def feedback_run(corner, vdd, vctl, cells, work):
     folder = pathlib.Path(work) / "feedback"
     # each A drives a copy of a selected mux path, as the loop loads the selected output
-    simlib.run_deck(folder, place_levels.phase_deck(cells, corner, vctl=vctl, paths=True))
+    simlib.run_deck(folder, place_levels.phase_deck(cells, corner, vctl=vctl))
     time_s, values = read_wrdata(folder / "paths.txt", len(cells) + 1, min_rows=100)
     return pass_delays(time_s, values, vdd, 4 * simlib.T_CLK, inverting=True)
 

@@ -278,26 +278,19 @@ cring R VSS 20f
 """
 
 
-def phase_deck(cells, corner=CORNER, vrail=1.2, vctl=None, paths=False):
-    """Feedback bank on the real ring, with RING driven at T: RING and every A output in phases.txt.
+def phase_deck(cells, corner=CORNER, vrail=1.2, vctl=None):
+    """Feedback bank on the real ring, with RING driven at T: RING and the end of every output's own mux path.
 
-    With paths, each A drives a copy of a selected mux path (PATH_LOAD) and paths.txt holds RING and the
-    copies' outputs instead, so the sums carry the load that the loop puts on the selected output. RING's own driver
-    and edge still differ from the loop's, which the closed-ring offsets take up. Without paths no output is
-    loaded by the mux, as benches/model.py takes them. With no cells the committed bank is run as it stands.
-    The bank goes into the deck itself, since the runs of a sweep go in parallel.
+    Each A drives a copy of a selected mux path (PATH_LOAD), so the sums carry the load that the loop puts on
+    the selected output, and paths.txt holds RING and the copies' outputs. RING's own driver and edge differ
+    from the loop's, which the closed-ring offsets take up. With no cells the committed bank is run as it
+    stands. The bank goes into the deck itself, since the runs of a sweep go in parallel.
     """
     bank = (HERE / "sigvtm_fbank.sp").read_text() if cells is None else fbank_text(cells)
     codes = bank_size(bank)
     phases = " ".join(f"a{code}" for code in range(codes))
-    select = "\n".join(f"vs{code} s{code} 0 0\nvsb{code} sb{code} 0 {{vdd}}" for code in range(codes))
-    if paths:
-        loads = PATH_LOAD + "\n".join(f"xpath{code} a{code} r{code} vdd 0 path_load" for code in range(codes))
-        outputs = f"wrdata paths.txt v(ring) {' '.join(f'v(r{code})' for code in range(codes))}"
-    else:
-        loads = (f"xmux {phases} {' '.join(f's{c}' for c in range(codes))} {' '.join(f'sb{c}' for c in range(codes))} "
-                 f"mout vdd 0 sigvtm_mux\ncmout mout 0 10f\n{select}")
-        outputs = f"wrdata phases.txt v(ring) {' '.join(f'v(a{code})' for code in range(codes))}"
+    loads = PATH_LOAD + "\n".join(f"xpath{code} a{code} r{code} vdd 0 path_load" for code in range(codes))
+    outputs = f"wrdata paths.txt v(ring) {' '.join(f'v(r{code})' for code in range(codes))}"
     return f"""feedback phases
 {simlib.header(corner, None, vrail)}
 {simlib.netlist_text(ring_block.RING_LEAVES, [])}
@@ -358,7 +351,7 @@ def edge_delays(time, values, vdd, start_s, outputs):
 def measure_feedback(work, name, cells, corner=CORNER, vctl=None):
     """Sum of the rise and fall delays from RING through each output's mux path copy, in ps."""
     folder = pathlib.Path(work) / name
-    simlib.run_deck(folder, phase_deck(cells, corner, vctl=vctl, paths=True))
+    simlib.run_deck(folder, phase_deck(cells, corner, vctl=vctl))
     codes = len(cells) if cells is not None else bank_size((HERE / "sigvtm_fbank.sp").read_text())
     time, values = read_wrdata(folder / "paths.txt", codes + 1, min_rows=100)
     return edge_delays(time, values, simlib.corners()[corner]["vdd"], 4 * simlib.T_CLK, codes)
