@@ -33,26 +33,26 @@ def run(job):
     corner, vrail, folder = job
     folder = pathlib.Path(folder)
     vctl = ring_block.locked_vctl(corner, folder / "lock")
-    probes = " ".join(dict.fromkeys(probe for _, probe in NODES))
+    columns = list(dict.fromkeys(probe for _, probe in NODES))
     deck = ring_block.deck(corner, vrail, 0, vctl, stop_ns=RUN_NS).replace(
-        "wrdata ring.txt v(ring)", f"wrdata ring.txt v(ring)\nwrdata nodes.txt {probes}")
+        "wrdata ring.txt v(ring)", f"wrdata ring.txt v(ring)\nwrdata nodes.txt {' '.join(columns)}")
     simlib.run_deck(folder / "ring", deck)
     vdd = simlib.corners()[corner]["vdd"]
-    columns = list(dict.fromkeys(probe for _, probe in NODES))
     time, values = read_wrdata(folder / "ring" / "nodes.txt", len(columns), min_rows=100)
     edges = {probe: crossings(time, values[:, columns.index(probe)], vdd / 2) for probe in columns}
 
     # follow each RING edge after the settle time round the loop
     starts = edges["v(ring)"]
     starts = starts[(starts > SETTLE_NS * 1e-9) & (starts < (RUN_NS - 12) * 1e-9)]
+    starts = starts[:2 * ((len(starts) - 1) // 2)]
     sums = np.zeros(len(SEGMENTS))
-    for start in starts[:2 * ((len(starts) - 1) // 2)]:
+    for start in starts:
         now = start
         for index, (_, probe) in enumerate(NODES[1:]):
             later = edges[probe][edges[probe] > now]
             sums[index] += later[0] - now
             now = later[0]
-    passes = len(starts[:2 * ((len(starts) - 1) // 2)]) // 2
+    passes = len(starts) // 2
     period = ring_block.period(folder / "ring", vdd, SETTLE_NS)[0]
     return vctl, period, sums / passes
 
