@@ -46,7 +46,7 @@ from an extracted layout. A row without a figure is open and listed, with its re
 | power_typ | at most 2.4 mW | open | | | the power bench is not in CI yet (loop_stability) |
 | pd_current | at most 1 uA | | | 0.717 uA | schematic, `signoff run` of CI on commit fc4250a (with the wake-up counter; that run failed elsewhere, doc/ci.md), bench pdown at VRAIL 1.44 V; 0.715 uA on b355d6a; the header is 384 um each since commit 3838e3f (0.201 uA with 96 um on 6bbde69) |
 | mismatch rows | | | open | | not built |
-| sndr_typ | at least 48 dB | 39.87 dB | | | model, bench model_sndr (benches/model.py) from block runs at typical, CI's `signoff run` on commit b355d6a (banks placed with g = 0.7); fails, cause not analysed yet (signoff/pending) |
+| sndr_typ | at least 48 dB | 37.50 dB | | | model, benches/model.py at typical with ring points read settled (build/model160 of the sndr branch, on the bank before the closed-ring placement); fails from distortion by level errors (model/budget.py, signoff/pending); no CI figure on the present bank yet |
 | sndr_corners | at least 38 dB | | no figure | no figure | the model holds code 0 at ss and 24 at ff at every input, because the ring drifts (ring_drift); the bench exits with no SNDR there (CI on b355d6a) |
 | model_agreement | at most 0.3% FS | fails | | | fails at typical: at 1.2 V the macro's mean code lies several codes below the model's; dc_five is not built yet |
 | logic_bench | 0 failures | 0 | | | RTL in Icarus 13, bench logic (benches/logic.py), 9258 cycles and 138 decimated words, CI's `signoff run` on commit b355d6a |
