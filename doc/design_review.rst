@@ -141,7 +141,8 @@ the fix (or the reason for none) and the test or run that covers it. A row whose
      - After power-down near the bottom of full scale, OVR stays high with the rail in range.
      - moderate
      - RUN now waits for 32 CLKG edges after edge 2 (edge 34, 129 ns). At tt and 0.96 V the loop never
-       entered the low hold, window mean 1.81. Open at 1.44 V, ss and ff.
+       entered the low hold, window mean 1.81. Fails at 1.44 V at typical (code 24 without OVRHI into the
+       window). Open at ss and ff.
      - wake_power.py wakeup, wake run only (build/wake096); the settled run did not finish.
    * - AR1
      - (Change) The comparators are clocked by the ring's late tap and sample CLK-derived thresholds. A failing

@@ -42,7 +42,7 @@ from an extracted layout. A row without a figure is open and listed, with its re
 | bias_startup | at most 200 ns | 76.0 to 81.8 ns over the three corners, worst 81.8 ns at ff | | | schematic, CI's `signoff run` on commit b355d6a, bench startup (bias and period lock) |
 | inl_typ | at most 0.2% FS | fails | | | fails: the macro's loop is not stable at every rail voltage (loop_stability); dc_nine is not in CI, since the macro runs at about 9 CPU-seconds a simulated ns (doc/ci.md) |
 | monotonic_corners, inl_corners, gain_corners | | inl_corners fails | not run | not run | inl_corners fails at typical for the same reason; the other rows and corners are not run (dc_five is not built, and the ring drifts +21.1% and -10.8% of T at ss and ff, doc/ring_curve.md) |
-| wakeup | within 1% FS of settled | open | open | open | at 0.96 V at typical the 64-cycle window mean is 1.81 with no low hold after PD (schematic, benches/wake_power.py on commit ef7f48f, build/wake096 of the wake branch), but the settled run did not finish, so the row's figure is not taken; not in CI |
+| wakeup | within 1% FS of settled | fails at 1.44 V | open | open | at 0.96 V at typical the 64-cycle window mean is 1.81 with no low hold after PD (schematic, benches/wake_power.py on commit ef7f48f, build/wake096 of the wake branch), but the settled run did not finish, so the row's figure is not taken; at 1.44 V the code stays at 24 without OVRHI through most of the window; not in CI |
 | power_typ | at most 2.4 mW | open | | | the power bench is not in CI yet (loop_stability) |
 | pd_current | at most 1 uA | | | 0.717 uA | schematic, `signoff run` of CI on commit fc4250a (with the wake-up counter; that run failed elsewhere, doc/ci.md), bench pdown at VRAIL 1.44 V; 0.715 uA on b355d6a; the header is 384 um each since commit 3838e3f (0.201 uA with 96 um on 6bbde69) |
 | mismatch rows | | | open | | not built |

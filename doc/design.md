@@ -98,6 +98,9 @@ edges of CLKG before the last stage raises RUN on the next rising edge. RUN ther
 of CLKG after PD falls, 33 periods (129 ns) after the first. By then the bias and the lock have settled (76 to 82 ns
 in bias_startup) and VDIV is seven of its 18 ns time constants in. RUN low holds S1's node high, which settles
 every stage, so the ring's first edge has a fixed phase to CLK.
+At the top of full scale the count is not enough. The ring starts far from its balanced phase and path 24 is
+barely longer than T, so at tt with VRAIL 1.44 V the code stays at 24 without OVRHI through most of the wakeup
+window (signoff/pending, wakeup).
 
 The counter runs from its own supply vw, which a stacked pair of 1 um pmos gated by PD makes from VDD, so in
 power-down only that stack leaks. Its clear is q2, which stays low from PD until edge 2, so the counter comes up cleared

@@ -150,6 +150,12 @@ falling edges after edge 2, so it rises on the 34th edge, about 129 ns after PD 
 design.md). In the wake-up run at tt with VRAIL 0.96 V (build/wake096) the loop read codes 0 to 9 for about 16 cycles after
 RUN, then 1 to 3, and never entered the low hold.
 
+**At the top of full scale the wake-up misses its window (open).** At tt with VRAIL 1.44 V the code stays at 24
+without OVRHI through most of the 250 to 500 ns window after PD. The ring is released far from its balanced
+phase to CLK, and path 24's closed-ring period is only slightly longer than T, so each cycle moves RCK only a
+little toward balance. The wake-up run was made at 0.96 V only, and the DC benches preset the synchroniser and
+the count, so this case was not seen here. No fix is made yet (signoff/pending, wakeup).
+
 **The DC points stop in their operating point at some rail voltages (open).** The first Newton attempt warns
 that the resistors of the bias, the lock and the divider are past their model's vmax and ends with NaN at every
 node, and gmin stepping, source stepping and the transient operating point each fail the same way ('timestep too
